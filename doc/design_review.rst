@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan, and then fixed. A second review of the fixed plan added the
+cases DR-18 to DR-21. Each row gives the failing case, the fix that the design carries
+and the test or run that covers it. Where that test belongs to later work, the row says
+so and the pending list in ``signoff/pending`` holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Reset with Cint shorted and the gates tied to the outputs stores no offset, so the
+       OTA offset sits between sump and sumn and moves the fine current by 4% per mV.
+     - serious
+     - The summing nodes are held at vcm while the OTA closes on itself through its
+       auto-zero capacitors; the gate-side T-switches open first.
+     - ``ratio`` prints ``sum_offset_uv`` (sump - sumn during the fine ramp) beside
+       ``err_pct``; ``convert`` ``code_0``.
+   * - DR-2
+     - The detector delay and the count quantisation fold the transfer back at zero by
+       1 + 2 td_f/T LSB.
+     - serious
+     - The state machine shifts negative codes down by k (parameter ``NEG_SHIFT``, 1 while
+       td_f stays under 60 ns).
+     - ``detector`` prints ``td_fine_ns``; the model's ramp through zero and the
+       conversions 0.3 LSB either side of zero (``make sweeps``) come with the model
+       and are pending.
+   * - DR-3
+     - The summing-node common mode follows the input common mode by 52 to 77 mV, which
+       skews the fine current through Rin mismatch and eats the sourcing ladder's headroom.
+     - serious
+     - ``cmcancel`` feeds the opposite common-mode current through a matched pair during
+       Integrate.
+     - ``convert`` at input common mode vcm - 0.1 V and vcm + 0.1 V (``make sweeps``,
+       results in the sweep record); ``cmloop`` shows the canceller's stability.
+   * - DR-4
+     - Steering-switch resistance in the 2R branches skews the 1/32 ratio by 0.25% per kOhm.
+     - serious
+     - An always-on dummy of half a switch in every series arm, and switches under 2 kOhm.
+     - ``ratio`` over 40 mismatch samples at typical and at slow and fast; ``divider``.
+   * - DR-5
+     - A slow detector makes the fine range overflow its 36 counts at 4 MHz.
+     - serious
+     - Detector budget td_c under 20 ns and td_f under 100 ns at every corner.
+     - ``detector`` at every corner; ``convert`` at 4 MHz (stretch row ``fast_clock``).
+   * - DR-6
+     - Over-range set at the 33rd coarse edge hides the top codes of each sign.
+     - serious
+     - The coarse phase tests a 33rd edge; ``ovr`` only when no flip comes or the
+       magnitude exceeds 1023.
+     - The logic bench and the model's full-scale ramp (pending); conversions one LSB
+       inside each end (``make sweeps``).
+   * - DR-7
+     - The loop gain of the integrator is zero at DC, so it can't show 62 dB.
+     - serious
+     - ``loop`` prints the OTA's gain in place, v(outp,outn)/v(gp,gn), and the margin
+       at the loop's crossover.
+     - ``loop`` at every corner.
+   * - DR-8
+     - A 10 pF cap_cmim unit is larger than the kit allows for one MIM device.
+     - serious
+     - Eight 5 pF units a side in a 4 x 4 common-centroid array with dummies.
+     - The drawn integrator's DRC and LVS (pending).
+   * - DR-9
+     - The model had no conversion gain, worth 1.6 to 3.5 LSB through the bench source alone.
+     - serious
+     - A block run measures the integrate slope through the bench source against the
+       coarse slope at each corner.
+     - ``agree`` at slow and fast (pending with the model).
+   * - DR-10
+     - rhigh input resistors fall 2300 ppm/K and swing the integrator out of range at
+       70 C fast.
+     - serious
+     - Rin in rppd.
+     - ``convert`` at fast; the crossing runs outside CI.
+   * - DR-11
+     - The gate-side auto-zero switch leaks onto a small capacitor.
+     - lesser
+     - T-switch with its middle node at vcm; auto-zero capacitors of 2 pF or more.
+     - ``ratio`` ``sum_offset_uv``.
+   * - DR-12
+     - A reset in mid-conversion leaves up to 0.8 V on Cint.
+     - lesser
+     - Reset holds the clear state; clear switches under 1.4 kOhm at slow.
+     - Logic reset test (pending); clear-switch resistance from the integrator's bench run.
+   * - DR-13
+     - A registered steering output stops the coarse ramp a clock late.
+     - lesser
+     - One flip-flop samples the detector and the steering decodes from it in the same clock.
+     - ``convert`` codes; the logic bench (pending).
+   * - DR-14
+     - The vcm divider must settle within the 20 us start-up.
+     - lesser
+     - Thevenin resistance times bypass capacitance under 5 us.
+     - ``startup`` includes vcm in ``settle_us``.
+   * - DR-15
+     - Auto-zero closes the OTA at unity feedback with less margin than in the loop.
+     - lesser
+     - Margin checked in that configuration too.
+     - ``loop`` prints ``az_pm_deg`` (no row).
+   * - DR-16
+     - Auto-zero residual and leakage share the 1.5% ratio budget with ladder mismatch.
+     - lesser
+     - Budget: ladder 0.9%, auto-zero 0.3%, leakage 0.2%, switch resistance 0.1%.
+     - ``ratio`` over 40 samples; ``leakage``.
+   * - DR-17
+     - CI time.
+     - lesser
+     - Short decks, one thread a run, the convert run on the critical path.
+     - Wall times of ``.ci/run`` and of ``convert`` at typical in the README.
+   * - DR-18
+     - Auto-zero in one clock can't settle with each OTA output driving Cint: 500 uV of a
+       3 mV offset remains.
+     - serious
+     - Cint is cleared in the Done clock and auto-zero gets two clocks; the gate-side
+       switches open half a clock before its end (1.5 clocks of settling).
+     - ``ratio`` runs the state machine's own timing; the auto-zero residual transient of
+       the integrator's bench run.
+   * - DR-19
+     - The ratio bench measured one polarity without the input resistors, so an offset
+       term of fixed sign could hide.
+     - serious
+     - ``ratio`` is the whole converter (input resistors at vcm) and takes the worse of
+       the two polarities.
+     - ``ratio`` over 40 samples.
+   * - DR-20
+     - With no idle state the auto-zero switches stay open between conversions and the
+       gates drift off by leakage.
+     - serious
+     - Idle holds the auto-zero configuration with ph1 and ph2 running; after a reset the
+       state machine waits 32 clocks before it takes a start.
+     - ``convert`` starts from idle; a conversion from drifted gate and CMFB voltages is
+       pending.
+   * - DR-21
+     - The canceller's feedback amplifier may ring with its sense resistors and input
+       capacitance, and no row shows it.
+     - serious
+     - Its loop is compensated for margin with its real resistors and parasitics.
+     - ``cmloop`` at every corner, project row ``cmcancel_phase_margin``.
