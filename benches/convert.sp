@@ -38,6 +38,9 @@ vstart starts 0 pwl(0 0 {tstart-0.25*tper} 0 {tstart-0.25*tper+2n} {vdd})
 vperiod period_ref 0 {tper}
 vbegin begin_ref 0 {tstart}
 vhalf half_ref 0 {vdd/2}
+vx1 x1_ref 0 {x1}
+vx2 x2_ref 0 {x2}
+vx3 x3_ref 0 {x3}
 rstart starts start 1k
 
 xdut vdd 0 inp inn iref clk rst_n start done ovr
@@ -62,8 +65,13 @@ ccode0 code0 0 5f
 bcode codev 0 v=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5)
 + +64*v(code6)+128*v(code7)+256*v(code8)+512*v(code9)-1024*v(code10))/{vdd}
 
+* The bridges of the state machine make ngspice cut trtol to 1, which triples the run
+* time. At reltol 1e-4 the run stopped on a too-small timestep, and so did trtol 7 at slow
+* and trtol 3 in one mismatch sample, each at a detector flip. A 1 TOhm shunt on every
+* node (0.6 pA at mid-rail, far under the switches' own leakage) cleared that sample.
+.options reltol=1e-3 xtrtol=3 rshunt=1e12
 .tran 20n {tstop} uic
-.save v(period_ref) v(begin_ref) v(half_ref) v(done) v(codev) v(ovr) v(xdut.int) i(vsup)
+.save v(period_ref) v(begin_ref) v(half_ref) v(x1_ref) v(x2_ref) v(x3_ref) v(done) v(codev) v(ovr) v(xdut.int) i(vsup)
 
 .control
 set num_threads=1
@@ -93,5 +101,11 @@ let clock_period = v(period_ref)[0]
 echo "clock_period = $&clock_period"
 echo "start_time = $&tbegin"
 echo "guard_level = $&vhalf"
+let input_0 = v(x1_ref)[0]
+let input_m = v(x2_ref)[0]
+let input_p = v(x3_ref)[0]
+echo "input_0 = $&input_0"
+echo "input_m = $&input_m"
+echo "input_p = $&input_p"
 .endc
 .end

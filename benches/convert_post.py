@@ -7,12 +7,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-INPUTS = {"code_m": -0.5, "code_0": 0.0, "code_p": 0.5}
+CONVERSIONS = [("input_0", "code_0"), ("input_m", "code_m"), ("input_p", "code_p")]
 
 
 def evaluate(text):
     figures = measure.read_figures(text)
-    names = ["code_m", "code_0", "code_p", "t_done1", "t_done2", "t_done3",
+    names = [name for pair in CONVERSIONS for name in pair] + [
+             "t_done1", "t_done2", "t_done3",
              "clock_period", "start_time", "guard_level",
              "int_at_change2", "int_at_change3"]
     values = dict(zip(names, measure.require(figures, names)))
@@ -22,8 +23,9 @@ def evaluate(text):
         if values[name] > values["guard_level"]:
             raise measure.MeasureError(f"the input moved during Integrate ({name})")
 
-    codes = [values[name] for name in INPUTS]
-    fit = measure.fit_error(list(INPUTS.values()), codes)
+    inputs = [values[input_name] for input_name, _ in CONVERSIONS]
+    codes = [values[code_name] for _, code_name in CONVERSIONS]
+    fit = measure.fit_error(inputs, codes)
     clocks = measure.conversion_clocks(
         values["start_time"],
         [values["t_done1"], values["t_done2"], values["t_done3"]],

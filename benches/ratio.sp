@@ -8,7 +8,8 @@ tidslope ratio: coarse and fine ramp slopes of the converter in both polarities
 .param trst=12u
 .param tstart={(floor(trst/tper)+40)*tper}
 .param tchange={tstart+40*tper}
-.param tstop={tstart+212*tper}
+* two conversions of 90 clocks at most at this input, and a margin
+.param tstop={tstart+190*tper}
 .param vcmin={vdd/2}
 
 * supply ramps up in 10 us, the bias starts itself
@@ -40,6 +41,11 @@ xdut vdd 0 inp inn iref clk rst_n start done ovr
 cdone done 0 5f
 covr ovr 0 5f
 
+* The bridges of the state machine make ngspice cut trtol to 1, which triples the run
+* time. At reltol 1e-4 the run stopped on a too-small timestep, and so did trtol 7 at slow
+* and trtol 3 in one mismatch sample, each at a detector flip. A 1 TOhm shunt on every
+* node (0.6 pA at mid-rail, far under the switches' own leakage) cleared that sample.
+.options reltol=1e-3 xtrtol=3 rshunt=1e12
 .tran 20n {tstop} uic
 .save v(period_ref) v(begin_ref) v(half_ref) v(done) v(xdut.outp) v(xdut.outn) v(xdut.sump) v(xdut.sumn)
 + v(xdut.rp) v(xdut.rn) v(xdut.tp) v(xdut.tn) v(xdut.int)
@@ -54,6 +60,8 @@ let tguard = tbegin + 40*period
 meas tran int_at_change find v(xdut.int) at=$&tguard
 echo "guard_level = $&vhalf"
 echo "clock_period = $&period"
+let vout = v(xdut.outp) - v(xdut.outn)
+let vsum = v(xdut.sump) - v(xdut.sumn)
 
 * ramp windows: conversion 1 has coarse "n" and fine "p", conversion 2 the reverse
 meas tran c1_on when v(xdut.rn)=$&vhalf rise=1
@@ -69,8 +77,8 @@ let clocks = floor(c1_off/period) - edge
 let half = floor((clocks - 2)/2)
 let ta = (edge + 1.75)*period
 let tb = ta + 2*half*period
-meas tran c1_va find v(xdut.outp,xdut.outn) at=$&ta
-meas tran c1_vb find v(xdut.outp,xdut.outn) at=$&tb
+meas tran c1_va find vout at=$&ta
+meas tran c1_vb find vout at=$&tb
 echo "c1_ta = $&ta"
 echo "c1_tb = $&tb"
 let edge = floor(c1_off/period)
@@ -78,9 +86,9 @@ let clocks = floor(f1_off/period) - edge
 let half = floor((clocks - 2)/2)
 let ta = (edge + 1.75)*period
 let tb = ta + 2*half*period
-meas tran f1_va find v(xdut.outp,xdut.outn) at=$&ta
-meas tran f1_vb find v(xdut.outp,xdut.outn) at=$&tb
-meas tran f1_sum avg v(xdut.sump,xdut.sumn) from=$&ta to=$&tb
+meas tran f1_va find vout at=$&ta
+meas tran f1_vb find vout at=$&tb
+meas tran f1_sum avg vsum from=$&ta to=$&tb
 echo "f1_ta = $&ta"
 echo "f1_tb = $&tb"
 let edge = floor(c2_on/period)
@@ -88,8 +96,8 @@ let clocks = floor(c2_off/period) - edge
 let half = floor((clocks - 2)/2)
 let ta = (edge + 1.75)*period
 let tb = ta + 2*half*period
-meas tran c2_va find v(xdut.outp,xdut.outn) at=$&ta
-meas tran c2_vb find v(xdut.outp,xdut.outn) at=$&tb
+meas tran c2_va find vout at=$&ta
+meas tran c2_vb find vout at=$&tb
 echo "c2_ta = $&ta"
 echo "c2_tb = $&tb"
 let edge = floor(c2_off/period)
@@ -97,9 +105,9 @@ let clocks = floor(f2_off/period) - edge
 let half = floor((clocks - 2)/2)
 let ta = (edge + 1.75)*period
 let tb = ta + 2*half*period
-meas tran f2_va find v(xdut.outp,xdut.outn) at=$&ta
-meas tran f2_vb find v(xdut.outp,xdut.outn) at=$&tb
-meas tran f2_sum avg v(xdut.sump,xdut.sumn) from=$&ta to=$&tb
+meas tran f2_va find vout at=$&ta
+meas tran f2_vb find vout at=$&tb
+meas tran f2_sum avg vsum from=$&ta to=$&tb
 echo "f2_ta = $&ta"
 echo "f2_tb = $&tb"
 .endc

@@ -30,20 +30,26 @@ def evaluate(text):
         fine = ramp_slope(values, "f" + conversion, period)
         pairs.append((coarse, fine))
     error = measure.ratio_error_pct(pairs)
-    offsets = measure.require(values, ["f1_sum", "f2_sum"])
-    return error, max(abs(v) for v in offsets)
+
+    # sump - sumn in the two fine ramps: the auto-zero residual keeps its sign, while the
+    # OTA's tracking error follows the ramp's direction
+    first, second = measure.require(values, ["f1_sum", "f2_sum"])
+    residual = abs(first + second) / 2
+    tracking = abs(first - second) / 2
+    return error, residual, tracking
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
-            error, offset = evaluate(handle.read())
+            error, residual, tracking = evaluate(handle.read())
     except (OSError, measure.MeasureError) as failure:
         print(f"ratio_post: {failure}", file=sys.stderr)
         return 1
     print(f"err_pct = {error:.4f}")
-    print(f"sum_offset_uv = {offset * 1e6:.2f}")
+    print(f"az_residual_uv = {residual * 1e6:.2f}")
+    print(f"ramp_error_uv = {tracking * 1e6:.2f}")
     return 0
 
 

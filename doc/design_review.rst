@@ -22,8 +22,9 @@ so and the pending list in ``signoff/pending`` holds it.
      - serious
      - The summing nodes are held at vcm while the OTA closes on itself through its
        auto-zero capacitors; the gate-side T-switches open first.
-     - ``ratio`` prints ``sum_offset_uv`` (sump - sumn during the fine ramp) beside
-       ``err_pct``; ``convert`` ``code_0``.
+     - ``ratio`` prints ``az_residual_uv`` (the part of sump - sumn in the fine ramps
+       that keeps its sign) beside ``err_pct``, over 40 mismatch samples; ``convert``
+       ``code_0``.
    * - DR-2
      - The detector delay and the count quantisation fold the transfer back at zero by
        1 + 2 td_f/T LSB.
@@ -85,12 +86,15 @@ so and the pending list in ``signoff/pending`` holds it.
      - The gate-side auto-zero switch leaks onto a small capacitor.
      - lesser
      - T-switch with its middle node at vcm; auto-zero capacitors of 2 pF or more.
-     - ``ratio`` ``sum_offset_uv``.
+     - ``ratio`` ``az_residual_uv``.
    * - DR-12
      - A reset in mid-conversion leaves up to 0.8 V on Cint.
      - lesser
-     - Reset holds the clear state; clear switches under 1.4 kOhm at slow.
-     - Logic reset test (pending); clear-switch resistance from the integrator's bench run.
+     - Reset holds the clear state; clear switches under 1.4 kOhm at slow. During clear the auto-zero path to vcm is opened and the summing nodes
+       follow the outputs, because tying the outputs to vcm through the switches let the
+       CMFB offset drag the vcm divider down.
+     - Logic reset test (pending); ``convert`` clears Cint in the Done clock between
+       conversions of -0.5 and +0.5 V.
    * - DR-13
      - A registered steering output stops the coarse ramp a clock late.
      - lesser
@@ -122,8 +126,8 @@ so and the pending list in ``signoff/pending`` holds it.
      - serious
      - Cint is cleared in the Done clock and auto-zero gets two clocks; the gate-side
        switches open half a clock before its end (1.5 clocks of settling).
-     - ``ratio`` runs the state machine's own timing; the auto-zero residual transient of
-       the integrator's bench run.
+     - ``ratio`` runs the state machine's own timing and prints ``az_residual_uv`` over 40
+       mismatch samples.
    * - DR-19
      - The ratio bench measured one polarity without the input resistors, so an offset
        term of fixed sign could hide.

@@ -94,6 +94,9 @@ start_time = 2.05000E-05
 guard_level = 6.00000E-01
 int_at_change2 = 0.0
 int_at_change3 = 1.0e-3
+input_0 = 0
+input_m = -0.5
+input_p = 0.5
 """
 
 
@@ -112,6 +115,16 @@ class ConvertPost(unittest.TestCase):
         text = GOOD_LOG.replace("6.420000e+02", "6.42.0e+0x")
         with self.assertRaises(measure.MeasureError):
             convert_post.evaluate(text)
+
+    def test_inputs_come_from_the_log(self):
+        text = GOOD_LOG.replace("input_m = -0.5", "input_m = -0.25")
+        fit, _ = convert_post.evaluate(text)
+        # codes -640, 0, 642 at -0.25, 0, 0.5 V are far from a line
+        self.assertGreater(fit, 100)
+
+    def test_missing_input_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            convert_post.evaluate(GOOD_LOG.replace("input_p = 0.5\n", ""))
 
     def test_input_moved_during_integrate_fails(self):
         text = GOOD_LOG.replace("int_at_change3 = 1.0e-3", "int_at_change3 = 1.2")
@@ -146,14 +159,23 @@ f2_sum = -3.0e-5
 
 class RatioPost(unittest.TestCase):
     def test_good_log(self):
-        error, offset = ratio_post.evaluate(RATIO_LOG)
+        error, residual, tracking = ratio_post.evaluate(RATIO_LOG)
         # 32 x (0.02205 / 14 us) / (0.35 / 7 us) = 1.008
         self.assertAlmostEqual(error, 0.8, places=6)
-        self.assertAlmostEqual(offset, 3.0e-5)
+        # f1_sum 20 uV, f2_sum -30 uV
+        self.assertAlmostEqual(residual, 5.0e-6)
+        self.assertAlmostEqual(tracking, 25.0e-6)
+
+    def test_residual_sign_does_not_matter(self):
+        text = RATIO_LOG.replace("f1_sum = 2.0e-5", "f1_sum = -2.0e-5").replace(
+            "f2_sum = -3.0e-5", "f2_sum = 3.0e-5")
+        _, residual, tracking = ratio_post.evaluate(text)
+        self.assertAlmostEqual(residual, 5.0e-6)
+        self.assertAlmostEqual(tracking, 25.0e-6)
 
     def test_worse_polarity_is_taken(self):
         text = RATIO_LOG.replace("f2_vb = -0.00205", "f2_vb = -0.00345")
-        error, _ = ratio_post.evaluate(text)
+        error, _, _ = ratio_post.evaluate(text)
         # 32 x (0.02345 / 14 us) / 50 mV/us = 1.072
         self.assertAlmostEqual(error, 7.2, places=6)
 

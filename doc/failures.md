@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that the design now carries.
+
+## Bias
+
+**The pb copies ran 40% high.** The NMOS copies that feed the pb diodes drew 1.45 uA against 1.03 uA in the core, because a thin-oxide NMOS in weak inversion moves about 14% for 0.2 V more drain voltage even at l = 4u. The copies and the core diode are now cascoded from a 0.25 uA stacked-diode branch, which brings them within 1%.
+
+**The start-up leg was never exercised.** With the leg opened the core still started from its own coupling during the supply ramp, so nothing showed that the leg worked. A core that starts only by luck of the ramp can stay off on a slower ramp. The core gates now have 2 pF bypass capacitors to their own rails, which also steady them against supply steps, and only the start-up leg takes the core out of its zero-current state. The bias still settles in 6.0 us at slow.
+
+**The start-up leg let go too early.** The sensing device released the leg at about 0.1 uA of core current, and the lines then crawled for 4 us. The sensing device is now a quarter copy of the core, so the leg holds until about 0.4 uA.
+
+## Reference divider
+
+**Wide single-finger switches.** A single 40 um finger had a higher on-resistance than a 20 um one in the kit model. Switches are now drawn in 5 um fingers (30u as ng = 6), 1.3 kOhm at mid-rail at slow.
+
+**Mirror headroom at slow.** A cascode bias resistor in rhigh dropped 0.2 V at wcs and left the PMOS output cascode 76 mV. It is now a 120 kOhm rppd drop, which leaves 0.13 to 0.15 V on each device at slow.
+
+## OTA, CMFB and integrator
+
+**Wide single-finger PMOS.** A 40 um PMOS drawn as one finger needed 0.52 V of gate drive against 0.37 V as ten 4 um fingers. Every wide device is drawn as 4 to 5 um fingers.
+
+**Common-mode latch at the operating point.** The operating point settled with both outputs at 0 V and the input pair off, because the fixed share of the fold current could balance the sinks alone. The fixed share was cut to 0.6 uA, so low outputs starve the fold and the loop restarts.
+
+**35 mV common-mode offset.** The cmc transistor (3.5u/1u) balanced 35 mV below the CMFB reference because the thin-oxide NMOS carries much more current at a high drain voltage. The cmc transistor is now the same device as the reference diode.
+
+**Second-stage sinks ran 25% high.** Twenty copies of nb1 gave 25.5 uA at vcm instead of 20 uA, again from the output conductance of the thin-oxide NMOS. Sixteen copies are used.
+
+**vcm collapsed during clear.** With clr and azs both on, the outputs were tied to vcm through the switches and the CMFB offset drove the 60 kOhm vcm divider, which fell to 0 V in simulation. A second switch pair on clrb now opens the auto-zero path to vcm during clear, so the summing nodes follow the outputs in that clock.
+
+**Auto-zero residual of 0.82 mV at slow.** The two series switch pairs of the previous fix made the auto-zero path about 16 kOhm at slow, 650 ns with Cint, too slow for the 750 ns window. They are now 40 um and 80 um pairs with a 0.8 kOhm rppd in series, whose resistance also keeps the 40 pF load resistive near the auto-zero crossover.
+
+**45 degrees of common-mode margin at fast.** Fold sources 2 um long put 0.7 pF on the control node. They are now 1 um long, which gives 71 to 94 degrees.
+
+**Name clash between blocks.** The T-switch middle nodes were first called tp and tn, the names of the reference steering lines, and a bench that shared them pulled vcm to ground. They are now midp and midn.
+
+## Detector, input resistors and canceller
+
+**Detector offset from the third-stage sink.** The sink's drain sat at the stage output rather than at the second stage's tail, and the thin-oxide NMOS output conductance gave 50 to 250 uV of offset and fine delays up to 113 ns at slow. The sink is cascoded by a copy of the second-stage pair, which leaves 26 uV or less.
+
+**Coarse delay of 21 to 26 ns at slow.** The first-stage pole and the slow second-stage swing were too slow. Smaller second-stage devices (1u/0.35u) and a 4/3/3 uA split give 15.3 ns.
+
+**Weak transmission gates at minimum length.** At l = 0.13u a gate measured 22.6 kOhm at mid-rail at slow, because the halo implant raises the threshold of short devices. The input switches use l = 0.3u, four to five times stronger.
+
+**Canceller loop gain too low.** The amplifier had 37 dB, because the thin-oxide NMOS reaches a gm/gds of only 30 to 50, and a sink running 17% high added 0.5 mV of offset and 2.85 mV of drift. A cascode on the sink, gated from vcm, cut the offset to 0.09 mV and the drift to 1.45 mV.
+
+**Junction areas in the wrong unit.** Areas written as `as=1.5u` are 1.5e-6 m2, and the detector crawled with delays near 100 us. Areas are written in p (um2).
+
+## Top level
+
+**The state machine counted every clock edge twice.** The logic bridge had separate low and high thresholds, so a clock edge that a timestep caught between them reached Icarus as unknown, and 0 to x and x to 1 are both rising edges in Verilog. At a tight tolerance the integration lasted 17 clocks instead of 32 and the codes were wrong. The bridge now has one threshold at mid-rail.
+
+**Operating point of the whole converter.** ngspice could not find the operating point of the converter with its state machine. The convert and ratio benches now ramp the supply from zero in 10 us and start from the transient's initial conditions, as the part powers up in use.
