@@ -31,34 +31,39 @@ so and the pending list in ``signoff/pending`` holds it.
      - serious
      - The state machine shifts negative codes down by k (parameter ``NEG_SHIFT``, 1 while
        td_f stays under 60 ns).
-     - ``detector`` prints ``td_fine_ns``; the model's ramp through zero and the
-       conversions 0.3 LSB either side of zero (``make sweeps``) come with the model
-       and are pending.
+     - ``detector`` and its row ``detector_fine_delay``; conversions 0.3 LSB either side
+       of zero at typical (``make sweeps``, run ``zero``: -1 and 0, no fold). The model's
+       ramp through zero comes with the model and is pending.
    * - DR-3
      - The summing-node common mode follows the input common mode by 52 to 77 mV, which
        skews the fine current through Rin mismatch and eats the sourcing ladder's headroom.
      - serious
      - ``cmcancel`` feeds the opposite common-mode current through a matched pair during
        Integrate.
-     - ``convert`` at input common mode vcm - 0.1 V and vcm + 0.1 V (``make sweeps``,
-       results in the sweep record); ``cmloop`` shows the canceller's stability.
+     - ``convert`` at input common mode vcm - 0.1 V and vcm + 0.1 V at typical
+       (``make sweeps``, runs ``cm_low`` and ``cm_high``: codes unchanged); ``cmloop``
+       and its rows ``cmcancel_phase_margin`` and ``cmcancel_drift``. The same sweeps at
+       slow and fast are not run yet.
    * - DR-4
      - Steering-switch resistance in the 2R branches skews the 1/32 ratio by 0.25% per kOhm.
      - serious
      - An always-on dummy of half a switch in every series arm, and switches under 2 kOhm.
-     - ``ratio`` over 40 mismatch samples at typical and at slow and fast; ``divider``.
+     - ``ratio`` over 40 mismatch samples at typical and at slow and fast; ``divider``
+       (rows ``divider_ratio`` and ``divider_ratio_mismatch``).
    * - DR-5
      - A slow detector makes the fine range overflow its 36 counts at 4 MHz.
      - serious
      - Detector budget td_c under 20 ns and td_f under 100 ns at every corner.
-     - ``detector`` at every corner; ``convert`` at 4 MHz (stretch row ``fast_clock``).
+     - ``detector`` at every corner (rows ``detector_coarse_delay`` and
+       ``detector_fine_delay``); ``convert`` at 4 MHz (stretch row ``fast_clock``).
    * - DR-6
      - Over-range set at the 33rd coarse edge hides the top codes of each sign.
      - serious
      - The coarse phase tests a 33rd edge; ``ovr`` only when no flip comes or the
        magnitude exceeds 1023.
-     - The logic bench and the model's full-scale ramp (pending); conversions one LSB
-       inside each end (``make sweeps``).
+     - Conversions one LSB inside each end at typical (``make sweeps``, run ``ends``:
+       -1023 and 1022 without ``ovr``); the logic bench and the model's full-scale ramp
+       are pending.
    * - DR-7
      - The loop gain of the integrator is zero at DC, so it can't show 62 dB.
      - serious
@@ -114,7 +119,8 @@ so and the pending list in ``signoff/pending`` holds it.
      - Auto-zero residual and leakage share the 1.5% ratio budget with ladder mismatch.
      - lesser
      - Budget: ladder 0.9%, auto-zero 0.3%, leakage 0.2%, switch resistance 0.1%.
-     - ``ratio`` over 40 samples; ``leakage``.
+     - ``ratio`` over 40 samples; ``divider`` (row ``divider_ratio_mismatch``) and
+       ``leakage`` (row ``summing_node_leakage``).
    * - DR-17
      - CI time.
      - lesser

@@ -14,9 +14,41 @@ tidslope is a 10-bit differential triple-slope integrating ADC for the sensor in
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; nothing is drawn yet) and names the run that made it. The binding limits are the specification's; `signoff/pending` lists every row that is not met yet and every part not built.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; nothing is drawn yet). The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets.
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/tidslope.toml` (fixed seeds), on the schematic. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with res and cap wcs; fast is ff, 1.32 V, 70 C with bcs.
+
+| Figure | Bench | typ | slow | fast | Limit |
+|---|---|---|---|---|---|
+| Codes for -0.5, 0, +0.5 V | convert | -626, -1, 625 | -575, 0, 574 | -681, -1, 680 | |
+| Distance from the best-fit line | convert | 0.33 LSB | 0.33 LSB | 0.33 LSB | 4 LSB |
+| Same at a 4 MHz clock (stretch) | convert | 0.33 LSB | | | 4 LSB |
+| Longest conversion | convert | 70 clocks | 88 clocks | 81 clocks | 104 clocks |
+| Supply current, clock running | convert | 83.9 uA | 59.3 uA | 121.9 uA | 170 uA at typ |
+| Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | 1.18% | | | 1.5% |
+| Same, no mismatch, worse polarity | ratio | 0.19% | 0.07% | 0.31% | 1.5% |
+| Auto-zero residual, worst of 40 samples | ratio | 81 uV (not met) | | | 50 uV (project row) |
+| OTA gain in the loop | loop | 80.2 dB | 81.4 dB | 67.4 dB | 62 dB |
+| Loop phase margin | loop | 102.9 deg | 101.3 deg | 104.2 deg | 55 deg |
+| CMFB loop phase margin | loop | 93.8 deg | 92.8 deg | 93.5 deg | 45 deg |
+| Detector noise at 70 C (.noise estimate) | noise | 67 uV | 68 uV | 70 uV | 150 uV (100 uV stretch) |
+| Detector delay, coarse and fine slope | detector | 12.6, 30.0 ns | 15.3, 37.6 ns | 10.9, 38.6 ns | 20, 100 ns (project rows) |
+| Bias settling after a 10 us supply ramp | startup | 5.1 us | 6.0 us | 4.3 us | 20 us |
+| Canceller loop phase margin | cmloop | 67.9 deg | 69.6 deg | 67.1 deg | 45 deg (project row) |
+| Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | 1.45 mV | 1.53 mV | 1.70 mV | 3 mV (project row) |
+| Same, worst of 10 mismatch samples | cmloop | 7.99 mV (not met) | | | 3 mV (project row) |
+| Leakage into each summing node | leakage | 1.6 pA | 0.3 pA | 17 pA | 30 pA (project row) |
+| Divider ratio error alone, worst of 40 samples | divider | 0.67% | | | 0.9% (project row) |
+
+The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The planted fault (start-up leg of the bias opened) is caught by bias_settle at slow, which reads 60 us.
+
+The supply current at fast is high because the bias currents are roughly proportional to absolute temperature (about 1.4 uA per line at fast against 1.0 uA at typical).
+
+### Open items
+
+Everything that is not met or not built is listed in `signoff/pending`, which CI prints. In short: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, the drawn integrator and detector, three of the four planted faults, the datasheet, the crossing runs, and two budgets of the plan that the first cut misses under mismatch (the auto-zero residual and the canceller's drift). The loop bench copies the integrator's network by hand, because its probes must sit at the OTA outputs inside the integrator, and its operating point at slow only converges through ngspice's transient fallback (signoff prints a note).
+
+The whole CI run (`.ci/run` on a clean clone, 8 cores) took CI_WALL; the convert bench alone at typical (both clock rates in parallel) took 7.5 minutes (`make convert-typ`).
 
 ## Pins
 
@@ -59,7 +91,7 @@ The project needs these tools on the machine, and `.ci/run` checks for each:
 
 ## Use
 
-Run one conversion bench at the typical corner (three conversions, about five minutes):
+Run the convert bench at the typical corner (three conversions at 2 MHz and again at 4 MHz, about eight minutes):
 
     make convert-typ
 
