@@ -48,7 +48,7 @@ The supply current at fast is high because the bias currents are roughly proport
 
 Everything that is not met or not built is listed in `signoff/pending`, which CI prints. In short: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, the drawn integrator and detector, three of the four planted faults, the datasheet, the crossing runs, and two budgets of the plan that the first cut misses under mismatch (the auto-zero residual and the canceller's drift). The loop bench copies the integrator's network by hand, because its probes must sit at the OTA outputs inside the integrator, and its operating point at slow only converges through ngspice's transient fallback (signoff prints a note).
 
-The whole CI run (`.ci/run` on a clean clone, 8 cores) took CI_WALL; the convert bench alone at typical (both clock rates in parallel) took 7.5 minutes (`make convert-typ`).
+The whole CI run (`.ci/run` on a clean clone, 8 cores) took 35 minutes (2120 s); the convert bench alone at typical (both clock rates in parallel) took 7.5 minutes (`make convert-typ`).
 
 ## Pins
 
@@ -75,7 +75,7 @@ The whole CI run (`.ci/run` on a clean clone, 8 cores) took CI_WALL; the convert
 | Fine | up to 36 | Itop/32 the other way until the first edge that finds it flipped back |
 | Done | 1 | code and ovr latched, done high, Cint cleared |
 
-The magnitude is 32 Nc - Nf. Negative codes are shifted down by k (`NEG_SHIFT`, 1 for a fine detector delay under 60 ns), which removes the fold of the transfer at zero. A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. After a reset the state machine clears Cint for one clock and then waits 32 idle clocks before it takes a start, so the common-mode loop has settled.
+The magnitude is 32 Nc - Nf. Negative codes are shifted down by k (`NEG_SHIFT`, 1 for a fine detector delay under 60 ns), which removes the fold of the transfer at zero. A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. A reset holds every switch in its clear state. ph1 keeps following the clock during reset but ph2 stays low, so the CMFB holds its last correction. After the reset the state machine clears Cint for one clock and then waits 32 idle clocks before it takes a start, to give the CMFB time to settle before the first conversion. start is treated as synchronous to clk.
 
 ## Tools
 

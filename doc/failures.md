@@ -50,6 +50,6 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **The state machine counted every clock edge twice.** The logic bridge had separate low and high thresholds, so a clock edge that a timestep caught between them reached Icarus as unknown, and 0 to x and x to 1 are both rising edges in Verilog. At a tight tolerance the integration lasted 17 clocks instead of 32 and the codes were wrong. The bridge now has one threshold at mid-rail.
 
-**Runs stopped on a too-small timestep at a detector flip.** With the truncation-error tolerance of the bridges at 7 the slow convert run stopped at 93 us, and at 3 one of the 40 ratio samples stopped at 132 us, both while the detector's third stage was switching. A tighter Newton limit did not help. A 1 TOhm shunt from every node to ground (ngspice's rshunt, 0.6 pA at mid-rail) let both runs through with the same codes, so the convert and ratio decks carry it.
+**Runs stopped on a too-small timestep at a detector flip.** With the truncation-error tolerance of the bridges at 7 the slow convert run stopped at 93 us, and at 3 one of the 40 ratio samples stopped at 132 us, both while the detector's third stage was switching. A tighter Newton limit did not help. The slow run went through at 3, and the ratio sample went through once a 1 TOhm shunt from every node to ground was added (ngspice's rshunt, 0.6 pA at mid-rail). The convert and ratio decks carry both settings, and the convert codes at every corner are the same as before.
 
 **Operating point of the whole converter.** ngspice could not find the operating point of the converter with its state machine. The convert and ratio benches now ramp the supply from zero in 10 us and start from the transient's initial conditions, as the part powers up in use.
