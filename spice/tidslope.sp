@@ -11,6 +11,7 @@ xint vdd vss sump sumn outp outn vcm nb1 pb1 clr clrb azs azsb azg azgb ph1 ph1b
 xzcd vdd vss outp outn zcd nb2 zcd
 
 * input pads to the logic
+* Single buffers: each pin sees one cell input, and the bridge behind it only a threshold.
 xbclk clkb clk vdd vss sg13g2_buf_2
 xbrst rstb rst_n vdd vss sg13g2_buf_1
 xbstart startb start vdd vss sg13g2_buf_1
@@ -29,6 +30,8 @@ aout [d_ovr d_done d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 .model tidslope_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/tidslope_ctrl.vvp"]
 
 * switch drivers, a buffer and an inverter for each line
+* Size 2 cells: the busiest lines (rp, rn, rz and their complements) carry ten 30 um gates,
+* roughly 1 pF with the wire, which a size 2 cell swings in a few ns, short against the half clock.
 xdclr clr l_clr vdd vss sg13g2_buf_2
 xdclrb clrb l_clr vdd vss sg13g2_inv_2
 xdazs azs l_azs vdd vss sg13g2_buf_2
@@ -55,6 +58,8 @@ xdtz tz l_tz vdd vss sg13g2_buf_2
 xdtzb tzb l_tz vdd vss sg13g2_inv_2
 
 * wire loads between the blocks
+* Estimates at about 0.1 fF per um of routing: 300 to 600 um for the summing and output
+* nodes, 1.5 mm for vcm, which reaches every block, and 150 to 300 um for control lines.
 xwsump sump vss cparasitic c=60f
 xwsumn sumn vss cparasitic c=60f
 xwoutp outp vss cparasitic c=40f

@@ -42,7 +42,7 @@ All figures come from `signoff run signoff/tidslope.toml` (fixed seeds), on the 
 
 The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The planted fault (start-up leg of the bias opened) is caught by bias_settle at slow, which reads 60 us.
 
-The supply current at fast is high because the bias currents are roughly proportional to absolute temperature (about 1.4 uA per line at fast against 1.0 uA at typical).
+The supply current at fast is high because the beta multiplier's currents rise roughly in proportion to absolute temperature, and every block mirrors them.
 
 ### Open items
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that the design now carries.
+Each entry is a failure met while building the first cut, with its cause and the fix that the design now carries. The figures in these notes were read off development runs made while building (the block benches under `signoff sim`, and ad-hoc ngspice decks outside the project), mostly at the typical corner. CI does not repeat those runs; the figures that CI makes are in the README.
 
 ## Bias
 
