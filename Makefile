@@ -5,14 +5,19 @@ IVERILOG ?= iverilog
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl unit signoff test convert-typ sweeps clean
+.PHONY: all ctrl layout pictures unit signoff test convert-typ sweeps crossings mismatch clean
 
 # 0.3 LSB and one LSB inside full scale, from the typical gain of 1251 codes per volt
 ZERO_STEP := 0.00024
 RANGE_END := 0.8169
 SWEEP := signoff sim signoff/tidslope.toml convert --corner typ --at fclk=2e6
 
-all: ctrl
+# drawn leaves, from the kit's PCells
+KLAYOUT ?= klayout
+DRAWN := ota cmfb intcap inres zcd
+GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+all: ctrl layout
 
 ctrl: $(BUILD)/tidslope_ctrl.vvp
 
@@ -20,10 +25,22 @@ $(BUILD)/tidslope_ctrl.vvp: rtl/tidslope_ctrl.sv rtl/tidslope_cosim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $^
 
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/sg13.py
+	mkdir -p $(BUILD)/gds
+	TIDSLOPE_GDS=$(BUILD)/gds KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
+
+# layer pictures of the drawn blocks for the documents, committed
+pictures: layout
+	$(KLAYOUT) -zz -rd out=doc/layout_integrator.png -rd width=900 \
+		-rd cells="$(BUILD)/gds/intcap.gds $(BUILD)/gds/ota.gds $(BUILD)/gds/cmfb.gds $(BUILD)/gds/inres.gds" -r layout/picture.py
+	$(KLAYOUT) -zz -rd out=doc/layout_detector.png -rd width=900 -rd cells="$(BUILD)/gds/zcd.gds" -r layout/picture.py
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: ctrl
+signoff: ctrl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
@@ -37,6 +54,21 @@ sweeps: ctrl
 	$(SWEEP) --out $(BUILD)/sweeps/cm_high --at cm_offset=0.1 | tee $(BUILD)/sweeps/cm_high.log
 	$(SWEEP) --out $(BUILD)/sweeps/zero --at x2=-$(ZERO_STEP) --at x3=$(ZERO_STEP) | tee $(BUILD)/sweeps/zero.log
 	$(SWEEP) --out $(BUILD)/sweeps/ends --at x2=-$(RANGE_END) --at x3=$(RANGE_END) | tee $(BUILD)/sweeps/ends.log
+
+# the block benches and one conversion where the ranges cross
+CROSSING_BENCHES := detector startup loop cmloop divider leakage noise convert
+CROSSING_CORNERS := fast_low,slow_bcs,fast_wcs,typ_high_cold
+
+crossings: ctrl
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+		--out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+
+# ten mismatch samples of the ratio at slow and fast and of a conversion at typical
+mismatch: ctrl
+	signoff sim sweeps/mismatch.toml ratio --corner slow,fast --samples 10 -j 2 \
+		--out $(BUILD)/mismatch_ratio | tee $(BUILD)/mismatch_ratio.log
+	signoff sim sweeps/mismatch.toml convert --corner typ --samples 10 -j 2 \
+		--out $(BUILD)/mismatch_convert | tee $(BUILD)/mismatch_convert.log
 
 clean:
 	rm -rf $(BUILD)

@@ -45,8 +45,7 @@ set num_threads=1
 
 * loop gain
 * Cases 0 to 2 are Integrate at input common mode vcm - 0.1, vcm and vcm + 0.1 V,
-* case 3 has the pair cut off at vcm + 0.1 V. The worst margin is the figure,
-* and a loop that never crosses unity gain reads 0.
+* case 3 has the pair cut off at vcm + 0.1 V. The worst margin is the figure.
 set pm_worst = 180
 foreach case 0 1 2 3
   let cm = 0.1*($case - 1)
@@ -61,15 +60,8 @@ foreach case 0 1 2 3
   alter vctl dc = $&vion
   ac dec 20 1k 1g
   let tloop = v(xdut.x)/(v(vcmi) - v(xdut.x))
-  let tdb = db(tloop)
-  let tph = 180/pi*cph(tloop)
-  let fcross = 0
-  let phcross = -180
-  meas ac fcross when tdb=0 fall=1
-  meas ac phcross find tph at=fcross
-  let margin = 180 + phcross
-  let gain0 = tdb[0]
-  echo "case $case: loop gain $&gain0 dB at 1 kHz, crossover $&fcross Hz, margin $&margin deg"
+.include benches/measure/margin.inc
+  echo "case $case: loop gain $&gain0_db dB at 1 kHz, crossover $&fcross Hz, margin $&margin deg"
   if margin < $pm_worst
     set pm_worst = "$&margin"
   end

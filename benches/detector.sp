@@ -48,29 +48,32 @@ set num_threads=1
 run
 let vdiff = v(outp) - v(outn)
 
-* crossings
-* Input crossings are taken at the detector's pins. A missing edge leaves the
-* default, twice the window, so the figure fails any sensible bound.
-let in_cu = 0
-let in_fd = 0
-let in_cd = 0
-let in_fu = 0
-let out_cu = tmiss
-let out_fd = tmiss
-let out_cd = tmiss
-let out_fu = tmiss
-meas tran in_cu when vdiff=0 rise=1 td=$&tcu
-meas tran out_cu when v(det)=$&vh rise=1 td=$&tcu
-meas tran in_fd when vdiff=0 fall=1 td=$&tfd
-meas tran out_fd when v(det)=$&vh fall=1 td=$&tfd
-meas tran in_cd when vdiff=0 fall=1 td=$&tcd
-meas tran out_cd when v(det)=$&vh fall=1 td=$&tcd
-meas tran in_fu when vdiff=0 rise=1 td=$&tfu
-meas tran out_fu when v(det)=$&vh rise=1 td=$&tfu
-let dcu = abs(out_cu - in_cu)*1e9
-let dfd = abs(out_fd - in_fd)*1e9
-let dcd = abs(out_cd - in_cd)*1e9
-let dfu = abs(out_fu - in_fu)*1e9
+* crossings, taken at the detector's pins
+* 1 coarse up, 2 fine down, 3 coarse down, 4 fine up
+let vout = v(det)
+let starts = vector(4)
+let starts[0] = tcu
+let starts[1] = tfd
+let starts[2] = tcd
+let starts[3] = tfu
+let delays = vector(4)
+foreach k 1 2 3 4
+  set edge_in = rise
+  if $k = 2
+    set edge_in = fall
+  end
+  if $k = 3
+    set edge_in = fall
+  end
+  set edge_out = $edge_in
+  let td = starts[$k - 1]
+.include benches/measure/delay.inc
+  let delays[$k - 1] = delay_ns
+end
+let dcu = delays[0]
+let dfd = delays[1]
+let dcd = delays[2]
+let dfu = delays[3]
 echo "delays in ns: coarse up $&dcu, fine down $&dfd, coarse down $&dcd, fine up $&dfu"
 
 * worse of the two directions

@@ -28,50 +28,21 @@ set num_threads=1
 tran 10n 70u 0 20n
 
 * settling
-* Each signal is compared with its value at the end of the 60 us window. A signal
-* that is still moving in the last 10 us, or a dead core, gets the window length.
 let tramp = 10u
 let window = 60u
-let last = length(time) - 1
-let worst = 0
-let dead = 0
 let inb1 = i(vmn1)
 let inb2 = i(vmn2)
 let ipb1 = i(vmp1)
 let ipb2 = i(vmp2)
 let vcmv = v(vcm)
+set settle_signals = ( inb1 inb2 ipb1 ipb2 vcmv )
 let nominal = vector(5)
 let nominal[0] = 60u
 let nominal[1] = 10u
 let nominal[2] = 60u
 let nominal[3] = 4u
-let nominal[4] = v(vsup)[last]/2
-let k = 0
-foreach name inb1 inb2 ipb1 ipb2 vcmv
-  let signal = $name
-  let final = signal[last]
-  if abs(final) lt 0.1*nominal[k]
-    let dead = 1
-  end
-  let outside = abs(signal - final) gt 0.01*abs(final)
-  let tlast = vecmax(time*outside)
-  echo "last_out_$name = $&tlast"
-  if tlast gt worst
-    let worst = tlast
-  end
-  let k = k + 1
-end
-let settle = worst - tramp
-if settle lt 0
-  let settle = 0
-end
-if worst gt tramp + window - 10u
-  let dead = 1
-end
-if dead gt 0
-  let settle = window
-end
-let settle_us = settle*1e6
+let nominal[4] = v(vsup)[length(time) - 1]/2
+.include benches/measure/settle.inc
 echo "settle_us = $&settle_us"
 
 * supply current of the bias alone

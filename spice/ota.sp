@@ -16,14 +16,14 @@ xm3 f1 pf vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.7
 xm4 f2 pf vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * cascodes
-* 4u/0.5u: 2 uA, short for a high pole at the fold node
-xm5 o1a pc f1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4u/0.5u in two fingers: 2 uA, short for a high pole at the fold node
+xm5 o1a pc f1 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 * 4u/0.5u: matches xm5
-xm6 o1b pc f2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2u/0.5u: 2 uA, short for a high pole at the sink drain
-xm7 o1a nc s1 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6 o1b pc f2 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* 2u/0.5u in two fingers: 2 uA, short for a high pole at the sink drain
+xm7 o1a nc s1 vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 * 2u/0.5u: matches xm7
-xm8 o1b nc s2 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm8 o1b nc s2 vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 * 4u/1u in two fingers: two copies of the nb1 diode, 2 uA
 xm9 s1 nb1 vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * 4u/1u: matches xm9
@@ -40,14 +40,19 @@ xm13 outp nb1 vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u 
 xm14 outn nb1 vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 
 * Miller compensation
-* 1.5 pF: unity gain near 4 MHz with 45 uS
-xcca o1a za cap_cmim w=31.6u l=31.6u
-* 1.5 pF: matches xcca
-xccb o1b zb cap_cmim w=31.6u l=31.6u
-* about 12 kOhm: left-half-plane zero near 10 MHz, lead at the crossover in both loops
-xrza za outp vss rppd w=1u l=45u
-* about 12 kOhm: matches xrza
-xrzb zb outn vss rppd w=1u l=45u
+* 1.5 pF as two 22.34 um squares: unity gain near 4 MHz with 45 uS
+xcca1 o1a za cap_cmim w=22.34u l=22.34u
+xcca2 o1a za cap_cmim w=22.34u l=22.34u
+* xccb1 and xccb2 match xcca1 and xcca2
+xccb1 o1b zb cap_cmim w=22.34u l=22.34u
+xccb2 o1b zb cap_cmim w=22.34u l=22.34u
+* about 12 kOhm in two series halves: left-half-plane zero near 10 MHz, lead at the crossover in both loops
+* Each half is 22.36 um, so that the extra pair of heads leaves the total as it was for one 45 um bar.
+xrza1 za zam vss rppd w=1u l=22.36u
+xrza2 zam outp vss rppd w=1u l=22.36u
+* xrzb1 and xrzb2 match xrza1 and xrza2
+xrzb1 zb zbm vss rppd w=1u l=22.36u
+xrzb2 zbm outn vss rppd w=1u l=22.36u
 
 * common-mode control
 * 2u/4u: fixed share of 0.6 uA, small so that low outputs starve the fold and the loop restarts
