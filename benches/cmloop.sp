@@ -62,9 +62,10 @@ foreach case 0 1 2 3
   let tloop = v(xdut.x)/(v(vcmi) - v(xdut.x))
 .include benches/measure/margin.inc
   echo "case $case: loop gain $&gain0_db dB at 1 kHz, crossover $&fcross Hz, margin $&margin deg"
-  if margin < $pm_worst
-    set pm_worst = "$&margin"
-  end
+  let first = margin
+  let second = $pm_worst
+.include benches/measure/pick.inc
+  set pm_worst = "$&smaller"
 end
 echo "pm_deg = $pm_worst"
 

@@ -77,14 +77,14 @@ let dfu = delays[3]
 echo "delays in ns: coarse up $&dcu, fine down $&dfd, coarse down $&dcd, fine up $&dfu"
 
 * worse of the two directions
-let td_coarse_ns = dcu
-if dcd > dcu
-  let td_coarse_ns = dcd
-end
-let td_fine_ns = dfu
-if dfd > dfu
-  let td_fine_ns = dfd
-end
+let first = dcu
+let second = dcd
+.include benches/measure/pick.inc
+let td_coarse_ns = larger
+let first = dfu
+let second = dfd
+.include benches/measure/pick.inc
+let td_fine_ns = larger
 echo "td_coarse_ns = $&td_coarse_ns"
 echo "td_fine_ns = $&td_fine_ns"
 .endc

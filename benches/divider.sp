@@ -70,14 +70,7 @@ let icommon = i(vsp) + i(vsn)
 meas tran inet avg icommon from=16u to=20u
 
 * ratio errors
-* A conversion ramps coarse in one polarity and fine in the other, so each fine
-* current is held against the coarse current of the opposite sign.
-let err_a = 100*abs(32*fine_p/(-coarse_n) - 1)
-let err_b = 100*abs(32*fine_n/(-coarse_p) - 1)
-let err_pct = err_a
-if err_b gt err_a
-  let err_pct = err_b
-end
+.include benches/measure/ratio.inc
 echo "err_p_pct = $&err_a"
 echo "err_n_pct = $&err_b"
 echo "err_pct = $&err_pct"

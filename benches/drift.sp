@@ -64,7 +64,7 @@ bcode codev 0 v=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code
 .ic v(xdut.xint.gp)={0.38*vdd+0.3} v(xdut.xint.gn)={0.38*vdd-0.3} v(xdut.xint.cmc)={vdd}
 
 * solver settings as in the convert bench
-.options reltol=1e-3 xtrtol=3 rshunt=1e12
+.options reltol=2e-3 xtrtol=3 rshunt=1e12
 .tran 20n {tstop}
 .save v(period_ref) v(half_ref) v(done) v(codev) v(ovr) v(xdut.xint.gp) v(xdut.xint.gn) v(xdut.xint.cmc)
 
@@ -75,13 +75,15 @@ let vhalf = v(half_ref)[0]
 let tquarter = 0.25*v(period_ref)[0]
 meas tran gp_start find v(xdut.xint.gp) at=0
 meas tran cmc_start find v(xdut.xint.cmc) at=0
+let code_drifted = -10000
+let code_settled = 0
 meas tran t_done1 when v(done)=$&vhalf rise=1
 meas tran t_done2 when v(done)=$&vhalf rise=2
 let tread1 = t_done1 + tquarter
 let tread2 = t_done2 + tquarter
 meas tran code_drifted find v(codev) at=$&tread1
 meas tran code_settled find v(codev) at=$&tread2
-let code_diff_lsb = abs(code_drifted - code_settled)
+.include benches/measure/code_diff.inc
 echo "code_diff_lsb = $&code_diff_lsb"
 .endc
 .end

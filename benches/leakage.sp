@@ -47,18 +47,8 @@ foreach polarity 1 -1
   tran 20n 20u
   meas tran isp avg i(vsp) from=15u to=20u
   meas tran isn avg i(vsn) from=15u to=20u
-  let diff_pa = abs(isp - isn)*1e12
-  let node_pa = abs(isp)*1e12
-  if abs(isn) > abs(isp)
-    let node_pa = abs(isn)*1e12
-  end
   echo "polarity $polarity: $&isp A into sump, $&isn A into sumn"
-  if diff_pa > $leak_worst
-    set leak_worst = "$&diff_pa"
-  end
-  if node_pa > $node_worst
-    set node_worst = "$&node_pa"
-  end
+.include benches/measure/leak.inc
 end
 echo "leak_pa = $leak_worst"
 echo "leak_node_pa = $node_worst"

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan, and then fixed. A second review of the fixed plan added the
-cases DR-18 to DR-21. Each row gives the failing case, the fix that the design carries
+cases DR-18 to DR-21, and the review of the first cut with its layout added DR-22
+to DR-27. Each row gives the failing case, the fix that the design carries
 and the test or run that covers it. Where that test belongs to later work, the row says
 so and the pending list in ``signoff/pending`` holds it.
 
@@ -147,11 +148,53 @@ so and the pending list in ``signoff/pending`` holds it.
      - serious
      - Idle holds the auto-zero configuration with ph1 and ph2 running; after a reset the
        state machine waits 32 clocks before it takes a start.
-     - ``convert`` starts from idle; a conversion from drifted gate and CMFB voltages is
-       pending.
+     - ``convert`` starts from idle; ``drift`` converts from drifted gate and CMFB
+       voltages (DR-24).
    * - DR-21
      - The canceller's feedback amplifier may ring with its sense resistors and input
        capacitance, and no row shows it.
      - serious
      - Its loop is compensated for margin with its real resistors and parasitics.
      - ``cmloop`` at every corner, project row ``cmcancel_phase_margin``.
+   * - DR-22
+     - The loop bench copied the integrator's network, so once the core is drawn the loop
+       rows would judge a schematic copy that can drift from the integrator.
+     - serious
+     - The integrator is wired from leaves (ota, cmfb, intcap); the loop benches place the
+       same leaves around their probes from one shared fixture.
+     - ``loop`` in the main configuration and ``intloop`` in the integrator's, both on
+       the extracted leaves (rows ``loop_gain``, ``loop_phase_margin``,
+       ``cm_phase_margin``, ``integrator_loop_gain``).
+   * - DR-23
+     - The margins, noise integral, settling time and delays are computed in ngspice
+       control blocks that no test checks.
+     - serious
+     - The measurements are shared include files, each with a known-answer deck built from
+       ideal elements, and a missing input reads as a failing figure.
+     - ``tests/test_bench_measure.py`` (16 cases, run by ``make test``).
+   * - DR-24
+     - After a long idle the auto-zero gates and the CMFB node may start far from their
+       settled levels.
+     - serious
+     - Idle and reset hold the auto-zero configuration, so the first conversion settles.
+     - ``drift``: gates 0.3 V apart from their level, cmc at the supply; project row
+       ``drifted_start`` (code within 1 LSB of the next, settled conversion).
+   * - DR-25
+     - Wiring on the detector's high-impedance nodes slows its coarse decision past the
+       budget at slow.
+     - serious
+     - Clear tracks around d1n, d1p and o2 to o4 in the drawn detector.
+     - ``detector`` on the extracted detector, project row ``detector_coarse_delay``.
+   * - DR-26
+     - The corners pair fast with hot and high supply only; a block can fail where the
+       ranges cross.
+     - serious
+     - Every block bench and a conversion run at four crossings.
+     - ``make crossings`` (record in the crossings document); ``make mismatch`` for 10
+       samples of the ratio at slow and fast and of a conversion at typical.
+   * - DR-27
+     - Coupling between outp and outn in the capacitor array eats the differential margin.
+     - lesser
+     - Bottom-plate lanes under their own side's summing lane; the two outputs couple by
+       42 fF.
+     - ``loop`` and ``intloop`` on the extracted array.

@@ -12,40 +12,30 @@ xcr ref vss cap_cmim w=10u l=10u
 * sense capacitors
 * 150 fF: seven times the gate of xmb2
 xcsp outp cmc cap_cmim w=10u l=10u
-* 150 fF: matches xcsp
 xcsn outn cmc cap_cmim w=10u l=10u
 
 * refresh capacitors, charged to vcm - ref in ph1 and laid across the sense capacitors in ph2
 * 150 fF: equal to the sense capacitor, so each ph2 halves the error
 xctp ap bp cap_cmim w=10u l=10u
-* 150 fF: matches xctp
 xctn an bn cap_cmim w=10u l=10u
 
 * ph1: refresh
-* 0.5u/0.13u: settles 150 fF in a few ns at slow with little charge
+* All switches are 0.5u/0.13u, which settles 150 fF in a few ns at slow with little
+* charge. The p-channel halves sit at mid-rail and cancel part of the charge; xs3 and
+* xs4 see ref near 0.3 V, where an n-channel switch alone is strong.
 xs1 ap ph1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: other half of the gate at mid-rail, cancels part of the charge
 xs1p ap ph1b vcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: matches xs1
 xs2 an ph1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: matches xs1p
 xs2p an ph1b vcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: ref is near 0.3 V, where an n-channel switch alone is strong
 xs3 bp ph1 ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: matches xs3
 xs4 bn ph1 ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ph2: share
-* 0.5u/0.13u: same as xs1, so the kick on both outputs is alike
+* the same switches as in ph1, so the kick on both outputs is alike
 xs5 ap ph2 outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: matches xs1p
 xs5p ap ph2b outp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: matches xs5
 xs6 an ph2 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: matches xs5p
 xs6p an ph2b outn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: matches xs3
 xs7 bp ph2 cmc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5u/0.13u: matches xs3
 xs8 bn ph2 cmc vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends cmfb

@@ -4,39 +4,32 @@
 * tail and input pair
 * 8u/1u in four fingers: four copies of the nb1 diode, 4 uA
 xm0 tail nb1 vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* 4u/1u: 45 uS at 2 uA, source 0.2 V above vss at slow
+* 4u/1u, each of the pair: 45 uS at 2 uA, source 0.2 V above vss at slow
 xm1 f1 gp tail vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* 4u/1u: matches xm1
 xm2 f2 gn tail vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * folding sources
-* 8u/1u in two fingers: two copies of xpf, 4 uA
+* 8u/1u in two fingers, each of the pair: two copies of xpf, 4 uA
 xm3 f1 pf vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* 8u/1u: matches xm3
 xm4 f2 pf vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * cascodes
-* 4u/0.5u in two fingers: 2 uA, short for a high pole at the fold node
+* 4u/0.5u in two fingers, each of the pair: 2 uA, short for a high pole at the fold node
 xm5 o1a pc f1 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-* 4u/0.5u: matches xm5
 xm6 o1b pc f2 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-* 2u/0.5u in two fingers: 2 uA, short for a high pole at the sink drain
+* 2u/0.5u in two fingers, each of the pair: 2 uA, short for a high pole at the sink drain
 xm7 o1a nc s1 vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-* 2u/0.5u: matches xm7
 xm8 o1b nc s2 vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-* 4u/1u in two fingers: two copies of the nb1 diode, 2 uA
+* 4u/1u in two fingers, each of the pair: two copies of the nb1 diode, 2 uA
 xm9 s1 nb1 vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* 4u/1u: matches xm9
 xm10 s2 nb1 vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * second stage
-* 40u/0.5u in eight fingers: 0.37 mS at 20 uA; a single wide finger would shift Vth by 0.15 V
+* 40u/0.5u in eight fingers, each of the pair: 0.37 mS at 20 uA; a single wide finger would shift Vth by 0.15 V
 xm11 outp o1a vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* 40u/0.5u: matches xm11
 xm12 outn o1b vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* 32u/1u in sixteen fingers: 20 uA with the drain at vcm, where drain-induced gain adds a quarter to sixteen copies of nb1
+* 32u/1u in sixteen fingers, each of the pair: 20 uA with the drain at vcm, where drain-induced gain adds a quarter to sixteen copies of nb1
 xm13 outp nb1 vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-* 32u/1u: matches xm13
 xm14 outn nb1 vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 
 * Miller compensation

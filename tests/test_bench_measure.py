@@ -155,5 +155,56 @@ class Noise(unittest.TestCase):
         self.assertNotIn("vn_uv", figures, log)
 
 
+class Figures(unittest.TestCase):
+    def test_set_values(self):
+        figures, log = run_deck("figures.sp")
+        self.assertAlmostEqual(figures["ratio_err_p_pct"], 1.0, delta=1e-6, msg=log)
+        self.assertAlmostEqual(figures["ratio_err_n_pct"], 3.0, delta=1e-6, msg=log)
+        self.assertAlmostEqual(figures["ratio_err_pct"], 3.0, delta=1e-6, msg=log)
+        self.assertAlmostEqual(figures["leak_pa"], 17.0, delta=1e-6, msg=log)
+        self.assertAlmostEqual(figures["leak_node_pa"], 12.0, delta=1e-6, msg=log)
+        self.assertEqual(figures["code_diff_lsb"], 2, log)
+        self.assertEqual(figures["larger"], 7, log)
+        self.assertEqual(figures["smaller"], 3, log)
+
+    def test_worst_in_either_order(self):
+        def swap(text):
+            text = text.replace("let fine_p = 62.5n*1.01", "let fine_p = 62.5n*1.03")
+            text = text.replace("let fine_n = -62.5n*0.97", "let fine_n = -62.5n*0.99")
+            first, second = "let isp = 5p\nlet isn = -12p", "let isp = 8p\nlet isn = 1p"
+            text = text.replace(first, "FIRST").replace(second, first).replace("FIRST", second)
+            text = text.replace("let first = 3\nlet second = 7", "let first = 7\nlet second = 3")
+            return text.replace("let code_drifted = 625\nlet code_settled = 627", "let code_drifted = 627\nlet code_settled = 625")
+        figures, log = run_deck("figures.sp", swap)
+        self.assertEqual(figures["larger"], 7, log)
+        self.assertEqual(figures["smaller"], 3, log)
+        self.assertAlmostEqual(figures["ratio_err_pct"], 3.0, delta=1e-6, msg=log)
+        self.assertAlmostEqual(figures["ratio_err_p_pct"], 3.0, delta=1e-6, msg=log)
+        self.assertAlmostEqual(figures["leak_pa"], 17.0, delta=1e-6, msg=log)
+        self.assertAlmostEqual(figures["leak_node_pa"], 12.0, delta=1e-6, msg=log)
+        self.assertEqual(figures["code_diff_lsb"], 2, log)
+
+    def test_fine_current_of_wrong_sign(self):
+        figures, log = run_deck("figures.sp", lambda t: t.replace("let fine_p = 62.5n*1.01", "let fine_p = -62.5n*1.01"))
+        self.assertAlmostEqual(figures["ratio_err_pct"], 201.0, delta=1e-6, msg=log)
+
+    def test_fine_current_twice_as_large(self):
+        figures, log = run_deck("figures.sp", lambda t: t.replace("let fine_n = -62.5n*0.97", "let fine_n = -125n"))
+        self.assertAlmostEqual(figures["ratio_err_pct"], 100.0, delta=1e-6, msg=log)
+
+    def test_missing_inputs_fail(self):
+        def drop(text):
+            text = text.replace("let coarse_p = 2u\n", "")
+            text = text.replace("let isp = 5p\nlet isn = -12p\n", "let isp = 5p\n")
+            text = text.replace("let second = 7\n", "")
+            return text.replace("let code_settled = 627\n", "")
+        figures, log = run_deck("figures.sp", drop)
+        self.assertEqual(figures.get("larger"), 1e9, log)
+        self.assertEqual(figures.get("smaller"), -1e9, log)
+        self.assertEqual(figures.get("ratio_err_pct"), 1000, log)
+        self.assertEqual(figures.get("leak_node_pa"), 1e6, log)
+        self.assertEqual(figures.get("code_diff_lsb"), 10000, log)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -83,31 +83,45 @@ The project needs these tools on the machine, and `.ci/run` checks for each:
 
 | Tool | Use |
 |---|---|
-| `signoff` | The project's sign-off. `signoff run` runs every bench at every corner and holds each figure to its row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list |
+| `signoff` | The project's sign-off. `signoff run` runs every bench at every corner and holds each figure to its row; for the drawn blocks it also runs DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list |
 | ngspice 45 with XSPICE and its Icarus bridge (ivlng) | Circuit simulation; the state machine runs inside it through d_cosim |
 | Icarus Verilog 13 | Compiles the state machine for d_cosim |
-| IHP SG13G2 PDK under `$PDK_ROOT` | Devices, models and the sg13g2 standard cells |
-| Python 3, make | Bench post-processing and its tests, the build |
+| KLayout 0.30 | Runs the layout scripts on the kit's PCells and draws the layout pictures |
+| IHP SG13G2 PDK under `$PDK_ROOT` | Devices, models, PCells and the sg13g2 standard cells |
+| Python 3, make, patch | Bench post-processing and its tests, the build, the planted faults |
 
 ## Use
 
-Run the convert bench at the typical corner (three conversions at 2 MHz and again at 4 MHz, about eight minutes):
+Build the layouts of the drawn leaves into `build/gds/`:
+
+    make layout
+
+Run the convert bench at the typical corner (three conversions at 2 MHz and again at 4 MHz):
 
     make convert-typ
 
-Run the tests, which CI runs through `.ci/run` (the measurement scripts' unit tests, then `signoff run` whole on every configuration in `signoff/`):
+Run the tests, which CI runs through `.ci/run` (the unit tests of the measurement scripts and of the benches' ngspice measurements, then `signoff run` whole on every configuration in `signoff/`):
 
     make test
 
-Make targets outside CI: `make sweeps` runs conversions at input common mode vcm - 0.1 V and vcm + 0.1 V, 0.3 LSB either side of zero and one LSB inside each end of the range, at typical. Their results are kept in `doc/sweeps.md`.
+Make targets outside CI, each with its record in `doc/`:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make sweeps` | conversions at input common mode vcm - 0.1 V and vcm + 0.1 V, 0.3 LSB either side of zero and one LSB inside each end of the range, at typical | Sweeps |
+| `make crossings` | every block bench and a conversion at four corners where the ranges cross | Crossings of the ranges |
+| `make mismatch` | 10 mismatch samples of the ratio at slow and fast and of a conversion at typical | Mismatch records |
+| `make pictures` | the layer pictures of the drawn blocks in `doc/` | |
 
 ## Files
 
 | Folder | Holds |
 |---|---|
-| spice/ | One subcircuit a block, sizes explained beside the devices; tidslope.sp is the top level |
-| benches/ | ngspice decks and their post-processing |
+| spice/ | One subcircuit a block, sizes explained above the devices; integrator.sp wires the ota, cmfb and intcap leaves, tidslope.sp is the top level |
+| layout/ | klayout.db scripts that draw the leaves from the kit's PCells (sg13.py holds the shared routines, picture.py the pictures) |
+| benches/ | ngspice decks and their post-processing; fixtures/ and measure/ hold the parts and measurements that several decks share |
 | rtl/ | The state machine and its d_cosim wrapper |
-| signoff/ | tidslope.toml, the locked limits copy and the pending list |
-| doc/ | Design review table, design failure notes, sweep record |
-| tests/ | Unit tests of the measurement scripts, planted faults |
+| signoff/ | tidslope.toml (every row), integrator.toml and detector.toml (the drawn blocks), the locked limits copy and the pending list |
+| sweeps/ | The configurations of the crossing and mismatch targets |
+| doc/ | Design review table, design failure notes, the sweep, crossing and mismatch records, layout pictures |
+| tests/ | Unit tests of the measurement scripts, known-answer decks of the bench measurements, planted faults |

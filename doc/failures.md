@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that the design now carries. The figures in these notes were read off development runs made while building (the block benches under `signoff sim`, and ad-hoc ngspice decks outside the project), mostly at the typical corner. CI does not repeat those runs; the figures that CI makes are in the README.
+Each entry is a failure met while building the design, with its cause and the fix that the design now carries. The figures in these notes were read off development runs made while building (the block benches under `signoff sim`, and ad-hoc ngspice decks outside the project), mostly at the typical corner. CI does not repeat those runs; the figures that CI makes are in the README.
 
 ## Bias
 
@@ -53,3 +53,43 @@ Each entry is a failure met while building the first cut, with its cause and the
 **Runs stopped on a too-small timestep at a detector flip.** With the truncation-error tolerance of the bridges at 7 the slow convert run stopped at 93 us, and at 3 one of the 40 ratio samples stopped at 132 us, both while the detector's third stage was switching. A tighter Newton limit did not help. The slow run went through at 3, and the ratio sample went through once a 1 TOhm shunt from every node to ground was added (ngspice's rshunt, 0.6 pA at mid-rail). The convert and ratio decks carry both settings, and the convert codes at every corner are the same as before.
 
 **Operating point of the whole converter.** ngspice could not find the operating point of the converter with its state machine. The convert and ratio benches now ramp the supply from zero in 10 us and start from the transient's initial conditions, as the part powers up in use.
+
+## Layout
+
+**Output coupling in the capacitor array.** The first drawn array ran the outp and outn bottom-plate lanes side by side and coupled them by 120 fF, which took the differential loop margin at typical from 102.9 to 98.7 degrees. The lanes now run under their own side's summing lane, and the two outputs couple by 42 fF (99.6 degrees with the array extracted, the rest of the loss being the plates' 334 fF to ground).
+
+**Detector chatter from one asymmetric fringe.** One detector layout coupled o3 into d1p about 1.2 fF more than into d1n, and the detector chattered at the fine crossing. The gate contacts of d1n and d1p now face away from the drains, and every switching net keeps two tracks from d1n, d1p, o2, o3 and o4.
+
+**Detector delay with the wiring.** The drawn detector adds 7 to 8 fF on d1n and d1p behind 178 kOhm and 2 to 3 fF on o2 to o4, so the coarse delay at slow rose from 15.3 ns on the schematic to 19.9 ns, against the project row's 20 ns. Tighter placements of the same devices read 20.5 ns at slow; the drawn cell is the one with the clear tracks above.
+
+## Benches
+
+**The loop bench copied the integrator.** Its probes must sit at the OTA outputs, inside the integrator, so it carried a copy of the integrator's network that the drawn cells would never replace. The integrator is now wired from three leaves (ota, cmfb and intcap, the capacitor array with its switches), and the loop benches place the same leaves around their probes from one shared fixture.
+
+**The loop bench's operating point at slow.** Gmin stepping failed in the loop bench because the detector sat exactly at its balance point, where its third stage has no defined level (without the detector it converged at once), and source stepping then met singular matrices on the divider's idle ladder nodes, so some operating points came from ngspice's transient fallback. Nodesets at the settled bias and more stepping made it worse, with up to six of the thirteen operating points in the fallback and a different gain (79.9 against 81.4 dB), which showed that a fallback point is not settled. The fix is a source in series with one gate's 1 GOhm dc path, which holds the outputs apart as near a zero crossing and decides the detector, and a 1 TOhm shunt on every node for the idle ladder. With 2 mV all thirteen operating points converged by gmin stepping at typical, slow and fast on the schematic, but with the drawn leaves extracted seven of them still fell back at slow. With 20 mV twelve of the thirteen converge at slow (loop gain 81.8 dB, margin 98.4 degrees, against 80.3 dB and 96.3 degrees read around fallback points). The one left is an auto-zero configuration, where the gates follow the outputs and the detector is at balance again; it stays listed.
+
+**Missing inputs read as plausible figures.** The known-answer decks of the shared measurements showed that a missing vector left the previous one in place: a settling figure of 2.29 us came out of a missing signal, and a missing loop gain reused the last run's. Each measurement now clears its vectors first, so a missing input reads as the window (settling), 0 dB and 0 degrees (margin) or no figure (noise), and each of these fails its row.
+
+**Detector noise with a lone bias diode.** With nb2 taken from a single diode fed by an ideal 1 uA, the drawn detector read 143.6 uV at slow and 70 C, against 75.8 uV with the bias block; a 2 pF capacitor on nb2 only brought it to 122 uV. The cause was not found. The detector's own configuration runs the noise bench with the bias block as its bias source.
+
+## Open rows
+
+**Auto-zero residual.** The ratio bench's residual (the part of sump - sumn in the fine ramps that keeps its sign) reads 81 uV worst of 40 samples against the 50 uV budget. Three attempts were screened on the first four mismatch samples at typical (`signoff sim ... ratio --samples 4`), each against the same samples of the unchanged design (71.3, 0.2, 21.5 and 18.5 uV):
+
+| Attempt | Change | Samples 1 to 4 (uV) |
+|---|---|---|
+| 1 | OTA input pair 16u/1u instead of 4u/1u, a quarter of its offset spread in area | 59.0, 0.7, 14.1, 22.2 |
+| 2 | Auto-zero capacitors 4 pF instead of 2 pF, half the step of any charge left on the gates | 70.9, 2.1, 27.0, 11.4 |
+| 3 | Gate-side switches 2u instead of 4u, half their charge | 69.7, 4.2, 22.3, 14.0 |
+
+None moved the worst sample much, so the residual is neither the input pair's offset alone nor the charge of the gate switches, and none of the three was kept. The same first sample at a 1 MHz clock, which doubles every phase, read 10.4 uV instead of 71.3 uV, so the residual is what is left of a settling transient when the gates let go, not a static error. A screen with 40 pF on vcm instead of 10 pF (the summing nodes dump their charge into vcm when auto-zero starts) read 44.9 uV in the first sample, but the added capacitors have mismatch of their own and shift the draws of every device after them, so that sample is not the same draw and proves nothing; it was not kept. What settles so slowly has not been found, and the row stays listed with its figure.
+
+**Canceller drift under mismatch.** The summing-node common-mode drift reads 1.4 mV without mismatch but 7.99 mV worst of 10 samples, against 3 mV. The drift is the canceller amplifier's error times 1.5 (drv against x) across the 400 kOhm pair. Three attempts on the same 10 samples at typical:
+
+| Attempt | Change | Worst of 10 (mV) | Margin at typ (deg) |
+|---|---|---|---|
+| 1 | Mirror 2u/8u instead of 2u/2u, second stage to match | 7.77 | 45.4 |
+| 2 | As 1, with the input pair 16u/2u | 6.90 | 41.0 |
+| 3 | Input pair 32u/4u, Miller capacitor 2.4 pF instead of 1.2 pF | 5.70 | 65.5 |
+
+The third is kept. A pair with eight times the area would cut the first stage's offset spread by nearly three, but the worst drift fell by only a third, so most of what is left comes from elsewhere than the first stage. The row stays listed with 5.70 mV.
