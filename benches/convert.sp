@@ -67,9 +67,8 @@ bcode codev 0 v=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code
 
 * The bridges of the state machine make ngspice cut trtol to 1, which triples the run
 * time, so trtol is 3. Runs stopped on a too-small timestep at detector flips at reltol
-* 1e-4, and with the drawn leaves extracted also at 1e-3 (convert at slow, 4 of 40 ratio
-* samples). At 2e-3 they go through, and the ratio and residual of two of those samples
-* agree with a run at trtol 2 within 0.002%. A 1 TOhm shunt on every node (0.6 pA at
+* 1e-4, and with the drawn leaves extracted also at 1e-3 at slow. At 2e-3 all four runs
+* go through with the same codes as at trtol 2. A 1 TOhm shunt on every node (0.6 pA at
 * mid-rail, far under the switches' own leakage) clears the rest.
 .options reltol=2e-3 xtrtol=3 rshunt=1e12
 .tran 20n {tstop} uic

@@ -42,12 +42,13 @@ cdone done 0 5f
 covr ovr 0 5f
 
 * The bridges of the state machine make ngspice cut trtol to 1, which triples the run
-* time, so trtol is 3. Runs stopped on a too-small timestep at detector flips at reltol
-* 1e-4, and with the drawn leaves extracted also at 1e-3 (convert at slow, 4 of 40 ratio
-* samples). At 2e-3 they go through, and the ratio and residual of two of those samples
-* agree with a run at trtol 2 within 0.002%. A 1 TOhm shunt on every node (0.6 pA at
-* mid-rail, far under the switches' own leakage) clears the rest.
-.options reltol=2e-3 xtrtol=3 rshunt=1e12
+* time. With the drawn leaves extracted, runs stop on a too-small timestep at detector
+* flips under every setting tried, each setting in other runs: reltol 1e-3 with trtol 3
+* stopped at slow and in 4 of 40 samples, reltol 2e-3 at slow. reltol 1e-3 with trtol 2
+* carries the slow run and all but one of those samples, and agrees with reltol 2e-3 on
+* the ratio within 0.002 points. A 1 TOhm shunt on every node (0.6 pA at mid-rail, far
+* under the switches' own leakage) clears the rest.
+.options reltol=1e-3 xtrtol=2 rshunt=1e12
 .tran 20n {tstop} uic
 .save v(period_ref) v(begin_ref) v(half_ref) v(done) v(xdut.outp) v(xdut.outn) v(xdut.sump) v(xdut.sumn)
 + v(xdut.rp) v(xdut.rn) v(xdut.tp) v(xdut.tn) v(xdut.int)

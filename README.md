@@ -14,41 +14,58 @@ tidslope is a 10-bit differential triple-slope integrating ADC for the sensor in
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; nothing is drawn yet). The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets.
+The integrator and the detector are drawn. Their leaves (ota, cmfb, intcap with the integrating capacitors and their switches, inres, zcd) are simulated from their extracted layouts wherever a bench uses them, and the bias, the divider and the canceller are still schematics with estimated wire loads. Because of those schematic blocks, signoff labels every figure of the main configuration "on the schematic". The figures below come from the CI run of commit 4242f42 (`.ci/run` on a clean clone, `signoff run` of each configuration, fixed seeds). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast is ff, 1.32 V, 70 C with bcs passives. The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets.
 
-All figures come from `signoff run signoff/tidslope.toml` (fixed seeds), on the schematic. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with res and cap wcs; fast is ff, 1.32 V, 70 C with bcs.
+| Figure | Bench | Source | typ | slow | fast | Limit |
+|---|---|---|---|---|---|---|
+| Codes for -0.5, 0, +0.5 V | convert | extracted core | -617, -1, 616 | -569, -1, 568 | -667, -1, 666 | |
+| Distance from the best-fit line | convert | extracted core | 0.33 LSB | 0.33 LSB | 0.33 LSB | 4 LSB |
+| Same at a 4 MHz clock (stretch) | convert | extracted core | 0.33 LSB | | | 4 LSB |
+| Longest conversion | convert | extracted core | 79 clocks | 68 clocks | 68 clocks | 104 clocks |
+| Supply current, clock running | convert | extracted core | 84.3 uA | 59.4 uA | 125.3 uA | 170 uA at typ |
+| Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | extracted core | 1.62% (not met, one sample stopped) | | | 1.5% |
+| Auto-zero residual, worst of 40 samples | ratio | extracted core | 128 uV (not met) | | | 50 uV (project row) |
+| OTA gain in the loop | loop | extracted leaves | 80.5 dB | 81.8 dB | 67.0 dB | 62 dB |
+| Loop phase margin | loop | extracted leaves | 99.5 deg | 98.4 deg | 100.2 deg | 55 deg |
+| CMFB loop phase margin | loop | extracted leaves | 89.6 deg | 88.7 deg | 88.6 deg | 45 deg |
+| Detector noise at 70 C (.noise estimate) | noise | extracted zcd | 36.8 uV | 75.8 uV | 50.0 uV | 150 uV (100 uV stretch) |
+| Detector delay, coarse and fine slope | detector | extracted zcd | 16.2, 35.8 ns | 19.9, 44.6 ns | 13.8, 42.0 ns | 20, 100 ns (project rows) |
+| Bias settling after a 10 us supply ramp | startup | schematic | 5.1 us | 6.0 us | 4.3 us | 20 us |
+| Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | (run stopped) | 0 LSB | 0 LSB | 1 LSB (project row) |
+| Canceller loop phase margin | cmloop | schematic | 65.5 deg | 67.3 deg | 64.6 deg | 45 deg (project row) |
+| Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | schematic | 1.37 mV | 1.46 mV | 1.59 mV | 3 mV (project row) |
+| Same, worst of 10 mismatch samples | cmloop | schematic | 5.03 mV (not met) | | | 3 mV (project row) |
+| Leakage into each summing node | leakage | extracted inres | 1.6 pA | 0.3 pA | 17.0 pA | 30 pA (project row) |
+| Divider ratio error alone, worst of 40 samples | divider | schematic | 0.67% | | | 0.9% (project row) |
+| Integrator alone, OTA gain | intloop | extracted leaves | 80.7 dB | 80.5 dB | 71.0 dB | 62 dB (integrator configuration) |
 
-| Figure | Bench | typ | slow | fast | Limit |
-|---|---|---|---|---|---|
-| Codes for -0.5, 0, +0.5 V | convert | -626, -1, 625 | -575, 0, 574 | -681, -1, 680 | |
-| Distance from the best-fit line | convert | 0.33 LSB | 0.33 LSB | 0.33 LSB | 4 LSB |
-| Same at a 4 MHz clock (stretch) | convert | 0.33 LSB | | | 4 LSB |
-| Longest conversion | convert | 70 clocks | 88 clocks | 81 clocks | 104 clocks |
-| Supply current, clock running | convert | 83.9 uA | 59.3 uA | 121.9 uA | 170 uA at typ |
-| Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | 1.18% | | | 1.5% |
-| Same, no mismatch, worse polarity | ratio | 0.19% | 0.07% | 0.31% | 1.5% |
-| Auto-zero residual, worst of 40 samples | ratio | 81 uV (not met) | | | 50 uV (project row) |
-| OTA gain in the loop | loop | 80.2 dB | 81.4 dB | 67.4 dB | 62 dB |
-| Loop phase margin | loop | 102.9 deg | 101.3 deg | 104.2 deg | 55 deg |
-| CMFB loop phase margin | loop | 93.8 deg | 92.8 deg | 93.5 deg | 45 deg |
-| Detector noise at 70 C (.noise estimate) | noise | 67 uV | 68 uV | 70 uV | 150 uV (100 uV stretch) |
-| Detector delay, coarse and fine slope | detector | 12.6, 30.0 ns | 15.3, 37.6 ns | 10.9, 38.6 ns | 20, 100 ns (project rows) |
-| Bias settling after a 10 us supply ramp | startup | 5.1 us | 6.0 us | 4.3 us | 20 us |
-| Canceller loop phase margin | cmloop | 67.9 deg | 69.6 deg | 67.1 deg | 45 deg (project row) |
-| Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | 1.45 mV | 1.53 mV | 1.70 mV | 3 mV (project row) |
-| Same, worst of 10 mismatch samples | cmloop | 7.99 mV (not met) | | | 3 mV (project row) |
-| Leakage into each summing node | leakage | 1.6 pA | 0.3 pA | 17 pA | 30 pA (project row) |
-| Divider ratio error alone, worst of 40 samples | divider | 0.67% | | | 0.9% (project row) |
+The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The drawn detector's wiring narrows that bandwidth, so its figure is lower than the schematic's (67 to 70 uV) at the same preamp gain. Both planted faults are caught: bias_settle reads 60 us with the start-up leg of the bias opened, and LVS of intcap fails with a capacitor unit left unconnected.
 
-The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The planted fault (start-up leg of the bias opened) is caught by bias_settle at slow, which reads 60 us.
+The CI run of commit 4242f42 ended in SIGNOFF FAIL on the main configuration. Three runs stopped on a too-small timestep (the ratio bench at slow and in one of its 40 samples, the drift bench at typical), so their rows were not measured; see the design failure notes (Top level) for the solver settings that followed.
 
-The supply current at fast is high because the beta multiplier's currents rise roughly in proportion to absolute temperature, and every block mirrors them.
+### Layout
+
+| Leaf | Size | Area |
+|---|---|---|
+| ota | 51.7 x 49.3 um | 2,546 um2 |
+| cmfb | 37.8 x 23.4 um | 884 um2 |
+| intcap | 455.7 x 451.4 um | 205,700 um2 |
+| inres | 63.8 x 210.2 um | 13,401 um2 |
+| zcd | 68.7 x 19.2 um | 1,317 um2 |
+
+Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS (configurations `integrator` and `detector`, both SIGNOFF PASS in the CI run). The integrator's leaves, side by side (intcap, ota, cmfb, inres):
+
+![integrator leaves](doc/layout_integrator.png)
+
+The detector:
+
+![detector](doc/layout_detector.png)
 
 ### Open items
 
-Everything that is not met or not built is listed in `signoff/pending`, which CI prints. In short: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, the drawn integrator and detector, three of the four planted faults, the datasheet, the crossing runs, and two budgets of the plan that the first cut misses under mismatch (the auto-zero residual and the canceller's drift). The loop bench copies the integrator's network by hand, because its probes must sit at the OTA outputs inside the integrator, and its operating point at slow only converges through ngspice's transient fallback (signoff prints a note).
+Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, two planted faults that come with them, the datasheet, the fine-to-coarse ratio under mismatch with the core extracted (1.62% against 1.5%), the auto-zero residual and the canceller's drift under mismatch, and one operating point of the loop bench at slow that still comes from ngspice's transient fallback.
 
-The whole CI run (`.ci/run` on a clean clone, 8 cores) took 35 minutes (2120 s); the convert bench alone at typical (both clock rates in parallel) took 7.5 minutes (`make convert-typ`).
+The CI run took 42 minutes (2521 s on 8 cores). Its three slowest benches were ratio (43 whole-converter runs, about 238 CPU minutes), convert (four runs of three conversions, 39) and drift (three runs of two conversions, 13), read off the run folders.
 
 ## Pins
 

@@ -54,6 +54,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Operating point of the whole converter.** ngspice could not find the operating point of the converter with its state machine. The convert and ratio benches now ramp the supply from zero in 10 us and start from the transient's initial conditions, as the part powers up in use.
 
+**Too-small timesteps with the core extracted.** With the drawn leaves extracted, the runs that carry the state machine stop on a too-small timestep at a detector flip, and each solver setting stops in other runs. At reltol 1e-3 and trtol 3 the convert run at slow and 4 of the 40 ratio samples stopped; at reltol 2e-3 the ratio run at slow, one sample and the drift run at typical; at reltol 2e-3 with trtol 2 the ratio run at slow; at reltol 1e-3 with trtol 2 one of those samples (38). Where two settings both finished, the ratio and residual agreed within 0.002 points and the codes were equal. The convert bench now runs at reltol 2e-3, which finished all its runs, and the ratio and drift benches at reltol 1e-3 with trtol 2. The cause inside the detector's flip is not found, and a sample that stops is printed as not measured.
+
 ## Layout
 
 **Output coupling in the capacitor array.** The first drawn array ran the outp and outn bottom-plate lanes side by side and coupled them by 120 fF, which took the differential loop margin at typical from 102.9 to 98.7 degrees. The lanes now run under their own side's summing lane, and the two outputs couple by 42 fF (99.6 degrees with the array extracted, the rest of the loss being the plates' 334 fF to ground).
@@ -82,7 +84,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | 2 | Auto-zero capacitors 4 pF instead of 2 pF, half the step of any charge left on the gates | 70.9, 2.1, 27.0, 11.4 |
 | 3 | Gate-side switches 2u instead of 4u, half their charge | 69.7, 4.2, 22.3, 14.0 |
 
-None moved the worst sample much, so the residual is neither the input pair's offset alone nor the charge of the gate switches, and none of the three was kept. The same first sample at a 1 MHz clock, which doubles every phase, read 10.4 uV instead of 71.3 uV, so the residual is what is left of a settling transient when the gates let go, not a static error. A screen with 40 pF on vcm instead of 10 pF (the summing nodes dump their charge into vcm when auto-zero starts) read 44.9 uV in the first sample, but the added capacitors have mismatch of their own and shift the draws of every device after them, so that sample is not the same draw and proves nothing; it was not kept. What settles so slowly has not been found, and the row stays listed with its figure.
+None moved the worst sample much, so the residual is neither the input pair's offset alone nor the charge of the gate switches, and none of the three was kept. The same first sample at a 1 MHz clock, which doubles every phase, read 10.4 uV instead of 71.3 uV, so the residual is what is left of a settling transient when the gates let go, not a static error. A screen with 40 pF on vcm instead of 10 pF (the summing nodes dump their charge into vcm when auto-zero starts) read 44.9 uV in the first sample, but the added capacitors have mismatch of their own and shift the draws of every device after them, so that sample is not the same draw and proves nothing; it was not kept. A run of that first sample that saved the auto-zero nodes (schematic, typical, second conversion) shows where the time goes. The OTA's offset there is 5.5 mV. After clear lets go, sump - sumn rings through +240, +185, +45, -37 and -24 uV at 0.1 us steps and is still 24 uV off when the gates open. In the same window vcm steps down by 4 mV at the clock edge inside auto-zero, when the CMFB's refresh capacitors take their charge from it, and it recovers only with the divider's 1.8 us. With the summing nodes tied to that vcm, the common-mode step reaches the differential loop through the mismatch. When the summing-node switches open at the end of auto-zero, their charge moves the gates apart by another 1 mV. The next attempts are therefore a vcm for the summing nodes that the CMFB does not load, and charge-balanced summing-node switches. Until then the row stays listed with its figure.
 
 **Canceller drift under mismatch.** The summing-node common-mode drift reads 1.4 mV without mismatch but 7.99 mV worst of 10 samples, against 3 mV. The drift is the canceller amplifier's error times 1.5 (drv against x) across the 400 kOhm pair. Three attempts on the same 10 samples at typical:
 
