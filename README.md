@@ -41,7 +41,7 @@ The integrator and the detector are drawn. Their leaves (ota, cmfb, intcap with 
 
 The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The drawn detector's wiring narrows that bandwidth, so its figure is lower than the schematic's (67 to 70 uV) at the same preamp gain. Both planted faults are caught: bias_settle reads 60 us with the start-up leg of the bias opened, and LVS of intcap fails with a capacitor unit left unconnected.
 
-The CI run of commit 4242f42 ended in SIGNOFF FAIL on the main configuration. Three runs stopped on a too-small timestep (the ratio bench at slow and in one of its 40 samples, the drift bench at typical), so their rows were not measured; see the design failure notes (Top level) for the solver settings that followed.
+The CI run of commit 4242f42 ended in SIGNOFF FAIL on the main configuration. Three runs stopped on a too-small timestep (the ratio bench at slow and in one of its 40 samples, the drift bench at typical), so their rows were not measured. The solver settings were then chosen per bench by rerunning each stopped run (design failure notes, Top level). In the CI run of commit 911a93b the ratio runs at slow passed, but the ratio run at typical and sample 38 stopped, so the ratio row at typical is listed as not measured. No CI run has been made with that pending row.
 
 ### Layout
 
@@ -63,7 +63,7 @@ The detector:
 
 ### Open items
 
-Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, two planted faults that come with them, the datasheet, the fine-to-coarse ratio under mismatch with the core extracted (1.62% against 1.5%), the auto-zero residual and the canceller's drift under mismatch, and one operating point of the loop bench at slow that still comes from ngspice's transient fallback.
+Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, two planted faults that come with them, the datasheet, the fine-to-coarse ratio under mismatch with the core extracted (1.62% against 1.5%), the auto-zero residual and the canceller's drift under mismatch, one operating point of the loop bench at slow that still comes from ngspice's transient fallback, and the ratio run at typical, which stops on a too-small timestep.
 
 The CI run took 42 minutes (2521 s on 8 cores). Its three slowest benches were ratio (43 whole-converter runs, about 238 CPU minutes), convert (four runs of three conversions, 39) and drift (three runs of two conversions, 13), read off the run folders.
 
