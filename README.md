@@ -39,9 +39,9 @@ The integrator and the detector are drawn. Their leaves (ota, cmfb, intcap with 
 | Divider ratio error alone, worst of 40 samples | divider | schematic | 0.67% | | | 0.9% (project row) |
 | Integrator alone, OTA gain | intloop | extracted leaves | 80.7 dB | 80.5 dB | 71.0 dB | 62 dB (integrator configuration) |
 
-The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The drawn detector's wiring narrows that bandwidth, so its figure is lower than the schematic's (67 to 70 uV) at the same preamp gain. Both planted faults are caught: bias_settle reads 60 us with the start-up leg of the bias opened, and LVS of intcap fails with a capacitor unit left unconnected.
+The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The drawn detector's wiring narrows that bandwidth, so at typical and fast its figure is lower than the schematic's (67 and 70 uV) at the same preamp gain; at slow it is higher (75.8 against 67.8 uV on the schematic). Both planted faults are caught: bias_settle reads 60 us with the start-up leg of the bias opened, and LVS of intcap fails with a capacitor unit left unconnected.
 
-The CI run of commit 4242f42 ended in SIGNOFF FAIL on the main configuration. Three runs stopped on a too-small timestep (the ratio bench at slow and in one of its 40 samples, the drift bench at typical), so their rows were not measured. The solver settings were then chosen per bench by rerunning each stopped run (design failure notes, Top level). In the CI run of commit 911a93b the ratio runs at slow passed, but the ratio run at typical and sample 38 stopped, so the ratio row at typical is listed as not measured. No CI run has been made with that pending row.
+The CI run of commit 4242f42 ended in SIGNOFF FAIL on the main configuration. Three runs stopped on a too-small timestep (the ratio bench at slow and in one of its 40 samples, the drift bench at typical), so their rows were not measured. The solver settings were then chosen per bench by rerunning each stopped run (design failure notes, Top level). In the CI run of commit 911a93b every drift and convert run finished and the ratio run at slow passed, but the ratio run at typical and sample 38 stopped, so that run also ended in SIGNOFF FAIL; the ratio row at typical is now listed as not measured.
 
 ### Layout
 
@@ -65,7 +65,7 @@ The detector:
 
 Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, two planted faults that come with them, the datasheet, the fine-to-coarse ratio under mismatch with the core extracted (1.62% against 1.5%), the auto-zero residual and the canceller's drift under mismatch, one operating point of the loop bench at slow that still comes from ngspice's transient fallback, and the ratio run at typical, which stops on a too-small timestep.
 
-The CI run took 42 minutes (2521 s on 8 cores). Its three slowest benches were ratio (43 whole-converter runs, about 238 CPU minutes), convert (four runs of three conversions, 39) and drift (three runs of two conversions, 13), read off the run folders.
+The CI run of commit 4242f42 took 42 minutes (2521 s on 8 cores); its three slowest benches were ratio (43 whole-converter runs, about 238 CPU minutes), convert (four runs of three conversions, 39) and drift (three runs of two conversions, 13), read off the run folders. The run of commit 911a93b, with the ratio and drift benches at trtol 2, took 66 minutes (3982 s), over the 40-minute mark; shortening the longest decks is listed as open.
 
 ## Pins
 

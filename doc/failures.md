@@ -72,6 +72,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Missing inputs read as plausible figures.** The known-answer decks of the shared measurements showed that a missing vector left the previous one in place: a settling figure of 2.29 us came out of a missing signal, and a missing loop gain reused the last run's. Each measurement now clears its vectors first, so a missing input reads as the window (settling), 0 dB and 0 degrees (margin) or no figure (noise), and each of these fails its row.
 
+**Block rows with undrawn cells.** The first integrator configuration judged its row on the loop bench, whose bias, canceller, divider and detector are not drawn there, and signoff failed the row ("has no layout yet; met on the schematic"). Each block configuration now has a bench of its own block: intloop runs the drawn integrator with its bias lines from bench diodes, and the detector's noise bench takes the bias block as its bias source, which is not a cell of that configuration.
+
 **Detector noise with a lone bias diode.** With nb2 taken from a single diode fed by an ideal 1 uA, the drawn detector read 143.6 uV at slow and 70 C, against 75.8 uV with the bias block; a 2 pF capacitor on nb2 only brought it to 122 uV. The cause was not found. The detector's own configuration runs the noise bench with the bias block as its bias source.
 
 ## Open rows
@@ -85,6 +87,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 | 3 | Gate-side switches 2u instead of 4u, half their charge | 69.7, 4.2, 22.3, 14.0 |
 
 None moved the worst sample much, so the residual is neither the input pair's offset alone nor the charge of the gate switches, and none of the three was kept. The same first sample at a 1 MHz clock, which doubles every phase, read 10.4 uV instead of 71.3 uV, so the residual is what is left of a settling transient when the gates let go, not a static error. A screen with 40 pF on vcm instead of 10 pF (the summing nodes dump their charge into vcm when auto-zero starts) read 44.9 uV in the first sample, but the added capacitors have mismatch of their own and shift the draws of every device after them, so that sample is not the same draw and proves nothing; it was not kept. A run of that first sample that saved the auto-zero nodes (schematic, typical, second conversion) shows where the time goes. The OTA's offset there is 5.5 mV. After clear lets go, sump - sumn rings through +240, +185, +45, -37 and -24 uV at 0.1 us steps and is still 24 uV off when the gates open. In the same window vcm steps down by 4 mV at the clock edge inside auto-zero, when the CMFB's refresh capacitors take their charge from it, and it recovers only with the divider's 1.8 us. With the summing nodes tied to that vcm, the common-mode step reaches the differential loop through the mismatch. When the summing-node switches open at the end of auto-zero, their charge moves the gates apart by another 1 mV. The next attempts are therefore a vcm for the summing nodes that the CMFB does not load, and charge-balanced summing-node switches. Until then the row stays listed with its figure.
+
+**Ratio under mismatch with the core extracted.** On the schematic the worst of 40 samples read 1.18%; with the drawn leaves extracted, sample 28 reads 1.62% against the specification's 1.5% (other draws, since the extracted netlist has other devices). The samples with the largest ratio error are those with the largest auto-zero residual (sample 28: 128 uV, sample 20: 107 uV), so its cause is the unsettled auto-zero above. No fix has been tried on this row yet, and it is listed.
 
 **Canceller drift under mismatch.** The summing-node common-mode drift reads 1.4 mV without mismatch but 7.99 mV worst of 10 samples, against 3 mV. The drift is the canceller amplifier's error times 1.5 (drv against x) across the 400 kOhm pair. Three attempts on the same 10 samples at typical:
 
