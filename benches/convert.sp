@@ -65,12 +65,7 @@ ccode0 code0 0 5f
 bcode codev 0 v=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5)
 + +64*v(code6)+128*v(code7)+256*v(code8)+512*v(code9)-1024*v(code10))/{vdd}
 
-* The bridges of the state machine make ngspice cut trtol to 1, which triples the run
-* time, so trtol is 3. Runs stopped on a too-small timestep at detector flips at reltol
-* 1e-4, and with the drawn leaves extracted also at 1e-3 at slow. At 2e-3 all four runs
-* go through with the same codes as at trtol 2. A 1 TOhm shunt on every node (0.6 pA at
-* mid-rail, far under the switches' own leakage) clears the rest.
-.options reltol=2e-3 xtrtol=3 rshunt=1e12
+* Solver settings are set by benches/tran_retry.py, which runs this deck.
 .tran 20n {tstop} uic
 .save v(period_ref) v(begin_ref) v(half_ref) v(x1_ref) v(x2_ref) v(x3_ref) v(done) v(codev) v(ovr) v(xdut.int) i(vsup)
 

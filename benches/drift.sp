@@ -63,9 +63,7 @@ bcode codev 0 v=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code
 * transient then starts from there.
 .ic v(xdut.xint.gp)={0.38*vdd+0.3} v(xdut.xint.gn)={0.38*vdd-0.3} v(xdut.xint.cmc)={vdd}
 
-* solver settings as in the ratio bench: at reltol 2e-3 and trtol 3 the run at typical
-* stopped on a too-small timestep
-.options reltol=1e-3 xtrtol=2 rshunt=1e12
+* Solver settings are set by benches/tran_retry.py, which runs this deck.
 .tran 20n {tstop}
 .save v(period_ref) v(half_ref) v(done) v(codev) v(ovr) v(xdut.xint.gp) v(xdut.xint.gn) v(xdut.xint.cmc)
 

@@ -41,14 +41,7 @@ xdut vdd 0 inp inn iref clk rst_n start done ovr
 cdone done 0 5f
 covr ovr 0 5f
 
-* The bridges of the state machine make ngspice cut trtol to 1, which triples the run
-* time. With the drawn leaves extracted, runs stop on a too-small timestep at detector
-* flips under every setting tried, each setting in other runs: reltol 1e-3 with trtol 3
-* stopped at slow and in 4 of 40 samples, reltol 2e-3 at slow. reltol 1e-3 with trtol 2
-* carries the slow run and all but one of those samples, and agrees with reltol 2e-3 on
-* the ratio within 0.002 points. A 1 TOhm shunt on every node (0.6 pA at mid-rail, far
-* under the switches' own leakage) clears the rest.
-.options reltol=1e-3 xtrtol=2 rshunt=1e12
+* Solver settings are set by benches/tran_retry.py, which runs this deck.
 .tran 20n {tstop} uic
 .save v(period_ref) v(begin_ref) v(half_ref) v(done) v(xdut.outp) v(xdut.outn) v(xdut.sump) v(xdut.sumn)
 + v(xdut.rp) v(xdut.rn) v(xdut.tp) v(xdut.tn) v(xdut.int)

@@ -198,3 +198,13 @@ so and the pending list in ``signoff/pending`` holds it.
      - Bottom-plate lanes under their own side's summing lane; the two outputs couple by
        42 fF.
      - ``loop`` and ``intloop`` on the extracted array.
+   * - DR-28
+     - With the drawn leaves extracted, transients that carry the state machine stop on a
+       too-small timestep at detector flips, and which runs stop changes with the solver
+       setting; Icarus cannot restart inside one ngspice process.
+     - serious
+     - The convert, ratio and drift benches run through a retry script that starts the deck
+       afresh at the next setting of a fixed list when one stops, and prints the setting
+       that finished.
+     - ``convert``, ``ratio`` and ``drift`` at every corner and ``ratio`` over 40 samples;
+       every stopped run is kept in its run folder.

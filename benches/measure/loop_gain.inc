@@ -1,10 +1,27 @@
 * loop measurements around the probed integrator, shared by the loop benches
+
+* every source the sequence sets must be in the deck
+* An alter of a missing source only prints an error, and a missing current probe
+* read plausible margins. With one missing, every figure reads 0.
+let sources = 0
+let sources = 1 + 0*(@vdcx[dc] + @vtp[acmag] + @vtn[acmag] + @itp[acmag] + @itn[acmag] + @vlazs[dc] + @vlazg[dc] + @vlint[dc] + @vsup[dc])
+
 * operating point, output common mode brought to vcm in two steps
+* vdcx = 2 cmc - vcm puts out_cm at vcm through the fixture's dc stand-in. The first
+* step can move vdcx by 100 mV, and an op from scratch there fell back to the
+* transient start at slow with the drawn leaves, so it is a dc sweep from the
+* netlist value instead, each point starting from the last. The sweep ends half a
+* step past vx because a stop at vx can lose its last point to rounding.
 op
+let vx0 = @vdcx[dc]
 let vx = 2*v(cmc) - v(vcm)
-alter vdcx dc = $&vx
-op
-let vx = 2*v(cmc) - v(vcm)
+let vxstep = (vx - vx0)/20
+let vxend = vx + vxstep/2
+if abs(vxstep) > 1e-9
+  dc vdcx $&vx0 $&vxend $&vxstep
+  let nlast = length(v(cmc)) - 1
+  let vx = 2*v(cmc)[nlast] - v(vcm)[nlast]
+end
 alter vdcx dc = $&vx
 op
 let vsupv = v(vdd)
@@ -18,6 +35,9 @@ echo "integrate: output cm $&ocm_mv mV from vcm, differential $&od_mv mV, supply
 alter @vtn[acphase] = 180
 alter @itn[acphase] = 180
 ac dec 20 1 1g
+* a missing node reads 0 dB
+let gain = 0
+let gdc = 0
 let gain = db((v(oap)-v(oan))/(v(gp)-v(gn)))
 let gdc = gain[0]
 set gain_in_place = "$&gdc"
@@ -63,6 +83,15 @@ foreach k 1 2 3 4
 .include benches/measure/margin.inc
   set margin$k = "$&margin"
   echo "loop $k: crossover $&fcross Hz, margin $&margin deg"
+end
+
+if sources = 0
+  echo "error: loop_gain.inc: a source it sets (vdcx, vtp, vtn, itp, itn, vlazs, vlazg, vlint, vsup) is missing"
+  set gain_in_place = 0
+  set margin1 = 0
+  set margin2 = 0
+  set margin3 = 0
+  set margin4 = 0
 end
 
 * 1 and 2 are Integrate, differential and common mode; 3 and 4 the same in auto-zero

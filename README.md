@@ -23,15 +23,16 @@ The integrator and the detector are drawn. Their leaves (ota, cmfb, intcap with 
 | Same at a 4 MHz clock (stretch) | convert | extracted core | 0.33 LSB | | | 4 LSB |
 | Longest conversion | convert | extracted core | 79 clocks | 68 clocks | 68 clocks | 104 clocks |
 | Supply current, clock running | convert | extracted core | 84.3 uA | 59.4 uA | 125.3 uA | 170 uA at typ |
+| Fine-to-coarse ratio error, no mismatch | ratio | extracted core | 0.14% (*) | | | 1.5% |
 | Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | extracted core | 1.62% (not met, one sample stopped) | | | 1.5% |
 | Auto-zero residual, worst of 40 samples | ratio | extracted core | 128 uV (not met) | | | 50 uV (project row) |
-| OTA gain in the loop | loop | extracted leaves | 80.5 dB | 81.8 dB | 67.0 dB | 62 dB |
-| Loop phase margin | loop | extracted leaves | 99.5 deg | 98.4 deg | 100.2 deg | 55 deg |
-| CMFB loop phase margin | loop | extracted leaves | 89.6 deg | 88.7 deg | 88.6 deg | 45 deg |
+| OTA gain in the loop | loop | extracted leaves | 80.5 dB | 81.7 dB (*) | 67.0 dB | 62 dB |
+| Loop phase margin | loop | extracted leaves | 99.5 deg | 98.3 deg (*) | 100.2 deg | 55 deg |
+| CMFB loop phase margin | loop | extracted leaves | 89.6 deg | 88.6 deg (*) | 88.6 deg | 45 deg |
 | Detector noise at 70 C (.noise estimate) | noise | extracted zcd | 36.8 uV | 75.8 uV | 50.0 uV | 150 uV (100 uV stretch) |
 | Detector delay, coarse and fine slope | detector | extracted zcd | 16.2, 35.8 ns | 19.9, 44.6 ns | 13.8, 42.0 ns | 20, 100 ns (project rows) |
 | Bias settling after a 10 us supply ramp | startup | schematic | 5.1 us | 6.0 us | 4.3 us | 20 us |
-| Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | (run stopped) | 0 LSB | 0 LSB | 1 LSB (project row) |
+| Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | 0 LSB (*) | 0 LSB | 0 LSB | 1 LSB (project row) |
 | Canceller loop phase margin | cmloop | schematic | 65.5 deg | 67.3 deg | 64.6 deg | 45 deg (project row) |
 | Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | schematic | 1.37 mV | 1.46 mV | 1.59 mV | 3 mV (project row) |
 | Same, worst of 10 mismatch samples | cmloop | schematic | 5.03 mV (not met) | | | 3 mV (project row) |
@@ -39,9 +40,11 @@ The integrator and the detector are drawn. Their leaves (ota, cmfb, intcap with 
 | Divider ratio error alone, worst of 40 samples | divider | schematic | 0.67% | | | 0.9% (project row) |
 | Integrator alone, OTA gain | intloop | extracted leaves | 80.7 dB | 80.5 dB | 71.0 dB | 62 dB (integrator configuration) |
 
+Figures marked (*) come from `signoff sim` runs of one bench at one corner, made with the retry script and the loop sequence's new operating point in place: loop at slow, drift at typical (first setting) and ratio at typical (second setting, after the first stopped at 19.5 us).
+
 The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The drawn detector's wiring narrows that bandwidth, so at typical and fast its figure is lower than the schematic's (67 and 70 uV) at the same preamp gain; at slow it is higher (75.8 against 67.8 uV on the schematic). Both planted faults are caught: bias_settle reads 60 us with the start-up leg of the bias opened, and LVS of intcap fails with a capacitor unit left unconnected.
 
-The CI run of commit 4242f42 ended in SIGNOFF FAIL on the main configuration. Three runs stopped on a too-small timestep (the ratio bench at slow and in one of its 40 samples, the drift bench at typical), so their rows were not measured. The solver settings were then chosen per bench by rerunning each stopped run (design failure notes, Top level). In the CI run of commit 911a93b every drift and convert run finished and the ratio run at slow passed, but the ratio run at typical and sample 38 stopped, so that run also ended in SIGNOFF FAIL; the ratio row at typical is now listed as not measured.
+The CI run of commit 4242f42 ended in SIGNOFF FAIL on the main configuration, because three runs stopped on a too-small timestep and left their rows unmeasured. Runs that carry the state machine stop now and then at a detector flip with the leaves extracted, and which runs stop changes with the solver setting (design failure notes, Top level). Solver settings chosen per bench still left one stopped run at typical in the CI run of commit 911a93b. The convert, ratio and drift benches now run through `benches/tran_retry.py`, which starts the deck afresh at the next setting of a fixed list when one stops and prints the setting that finished as `solver_attempt`.
 
 ### Layout
 
@@ -63,9 +66,9 @@ The detector:
 
 ### Open items
 
-Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, two planted faults that come with them, the datasheet, the fine-to-coarse ratio under mismatch with the core extracted (1.62% against 1.5%), the auto-zero residual and the canceller's drift under mismatch, one operating point of the loop bench at slow that still comes from ngspice's transient fallback, and the ratio run at typical, which stops on a too-small timestep.
+Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, two planted faults that come with them, the datasheet, the fine-to-coarse ratio under mismatch with the core extracted (1.62% against 1.5%, after three recorded attempts), the auto-zero residual and the canceller's drift under mismatch, and the CI time.
 
-The CI run of commit 4242f42 took 42 minutes (2521 s on 8 cores); its three slowest benches were ratio (43 whole-converter runs, about 238 CPU minutes), convert (four runs of three conversions, 39) and drift (three runs of two conversions, 13), read off the run folders. The run of commit 911a93b, with the ratio and drift benches at trtol 2, took 66 minutes (3982 s), over the 40-minute mark; shortening the longest decks is listed as open.
+The CI run of commit 4242f42 took 42 minutes (2521 s on 8 cores); its three slowest benches were ratio (43 whole-converter runs, about 238 CPU minutes), convert (four runs of three conversions, 39) and drift (three runs of two conversions, 13), read off the run folders. The run of commit 911a93b, with the ratio and drift benches at trtol 2, took 66 minutes (3982 s), and the run of commit 8440971 67 minutes (4042 s), over the 40-minute mark. The ratio bench's runs take 500 to 545 s each under a full load, and its 40 mismatch samples are the rows' own coverage, so the CI time is listed as open.
 
 ## Pins
 
@@ -136,7 +139,7 @@ Make targets outside CI, each with its record in `doc/`:
 |---|---|
 | spice/ | One subcircuit a block, sizes explained above the devices; integrator.sp wires the ota, cmfb and intcap leaves, tidslope.sp is the top level |
 | layout/ | klayout.db scripts that draw the leaves from the kit's PCells (sg13.py holds the shared routines, picture.py the pictures) |
-| benches/ | ngspice decks and their post-processing; fixtures/ and measure/ hold the parts and measurements that several decks share |
+| benches/ | ngspice decks, their post-processing and the retry script of the converter benches; fixtures/ and measure/ hold the parts and measurements that several decks share |
 | rtl/ | The state machine and its d_cosim wrapper |
 | signoff/ | tidslope.toml (every row), integrator.toml and detector.toml (the drawn blocks), the locked limits copy and the pending list |
 | sweeps/ | The configurations of the crossing and mismatch targets |

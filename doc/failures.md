@@ -54,7 +54,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Operating point of the whole converter.** ngspice could not find the operating point of the converter with its state machine. The convert and ratio benches now ramp the supply from zero in 10 us and start from the transient's initial conditions, as the part powers up in use.
 
-**Too-small timesteps with the core extracted.** With the drawn leaves extracted, the runs that carry the state machine stop on a too-small timestep at a detector flip, and each solver setting stops in other runs. At reltol 1e-3 and trtol 3 the convert run at slow and 4 of the 40 ratio samples stopped; at reltol 2e-3 the ratio run at slow, one sample and the drift run at typical; at reltol 2e-3 with trtol 2 the ratio run at slow; at reltol 1e-3 with trtol 2 one of those samples (38). Where two settings both finished, the ratio and residual agreed within 0.002 points and the codes were equal. The convert bench now runs at reltol 2e-3, which finished all its runs, and the ratio and drift benches at reltol 1e-3 with trtol 2. The cause inside the detector's flip is not found, and a sample that stops is printed as not measured.
+**Too-small timesteps with the core extracted.** With the drawn leaves extracted, the runs that carry the state machine stop on a too-small timestep at a detector flip, and each solver setting stops in other runs. At reltol 1e-3 and trtol 3 the convert run at slow and 4 of the 40 ratio samples stopped; at reltol 2e-3 the ratio run at slow, one sample and the drift run at typical; at reltol 2e-3 with trtol 2 the ratio run at slow; at reltol 1e-3 with trtol 2 one of those samples (38). Where two settings both finished, the ratio and residual agreed within 0.002 points and the codes were equal. The convert bench now runs at reltol 2e-3, which finished all its runs, and the ratio and drift benches at reltol 1e-3 with trtol 2. The cause inside the detector's flip is not found. A second ngspice run in the same process cannot help, because Icarus does not restart under d_cosim (the second run hangs with no co-simulator ports). The convert, ratio and drift benches are therefore command benches: benches/tran_retry.py runs the deck and, when the transient stops on a too-small timestep, runs it afresh at the next setting in the configuration's list (reltol 1e-3 with trtol 2, reltol 2e-3 with trtol 3, reltol 2e-3 with trtol 2) and prints which one finished as solver_attempt. A run that finishes with any ngspice error is not retried, and a run that stops at every setting fails. In `signoff sim ... ratio --corner typ` the first setting stopped at 19.5 us and the second finished with a ratio error of 0.1439%, equal to a plain run at that setting.
 
 ## Layout
 
@@ -68,9 +68,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **The loop bench copied the integrator.** Its probes must sit at the OTA outputs, inside the integrator, so it carried a copy of the integrator's network that the drawn cells would never replace. The integrator is now wired from three leaves (ota, cmfb and intcap, the capacitor array with its switches), and the loop benches place the same leaves around their probes from one shared fixture.
 
-**The loop bench's operating point at slow.** Gmin stepping failed in the loop bench because the detector sat exactly at its balance point, where its third stage has no defined level (without the detector it converged at once), and source stepping then met singular matrices on the divider's idle ladder nodes, so some operating points came from ngspice's transient fallback. Nodesets at the settled bias and more stepping made it worse, with up to six of the thirteen operating points in the fallback and a different gain (79.9 against 81.4 dB), which showed that a fallback point is not settled. The fix is a source in series with one gate's 1 GOhm dc path, which holds the outputs apart as near a zero crossing and decides the detector, and a 1 TOhm shunt on every node for the idle ladder. With 2 mV all thirteen operating points converged by gmin stepping at typical, slow and fast on the schematic, but with the drawn leaves extracted seven of them still fell back at slow. With 20 mV twelve of the thirteen converge at slow (loop gain 81.8 dB, margin 98.4 degrees, against 80.3 dB and 96.3 degrees read around fallback points). The one left is an auto-zero configuration, where the gates follow the outputs and the detector is at balance again; it stays listed.
+**The loop bench's operating point at slow.** Gmin stepping failed in the loop bench because the detector sat exactly at its balance point, where its third stage has no defined level (without the detector it converged at once), and source stepping then met singular matrices on the divider's idle ladder nodes, so some operating points came from ngspice's transient fallback. Nodesets at the settled bias and more stepping made it worse, with up to six of the thirteen operating points in the fallback and a different gain (79.9 against 81.4 dB), which showed that a fallback point is not settled. The fix is a source in series with one gate's 1 GOhm dc path, which holds the outputs apart as near a zero crossing and decides the detector, and a 1 TOhm shunt on every node for the idle ladder. With 2 mV all thirteen operating points converged by gmin stepping at typical, slow and fast on the schematic, but with the drawn leaves extracted seven of them still fell back at slow. With 20 mV twelve of the thirteen converge at slow (loop gain 81.8 dB, margin 98.4 degrees, against 80.3 dB and 96.3 degrees read around fallback points). The point left was first taken to be an auto-zero configuration. The ngspice log shows instead that it was the first operating point after vdcx is moved, in the Integrate configuration, and that its fallback answer was not settled (outputs 14 mV apart instead of 20, common mode 180 mV low). That step is now a dc sweep of vdcx in 20 steps, each point starting from the last, and all thirteen operating points converge at typical, slow and fast with the leaves extracted. At slow the gain reads 81.7 dB and the margin 98.3 degrees (81.8 dB and 98.4 degrees around the fallback point), and the output common mode ends 0.65 mV from vcm instead of 12.7 mV.
 
-**Missing inputs read as plausible figures.** The known-answer decks of the shared measurements showed that a missing vector left the previous one in place: a settling figure of 2.29 us came out of a missing signal, and a missing loop gain reused the last run's. Each measurement now clears its vectors first, so a missing input reads as the window (settling), 0 dB and 0 degrees (margin) or no figure (noise), and each of these fails its row.
+**Missing inputs read as plausible figures.** The known-answer decks of the shared measurements showed that a missing vector left the previous one in place: a settling figure of 2.29 us came out of a missing signal, and a missing loop gain reused the last run's. Each measurement now clears its vectors first, so a missing input reads as the window (settling), 0 dB and 0 degrees (margin) or no figure (noise), and each of these fails its row. The known-answer decks of the loop sequence and of the detector's noise sequence found two more. An alter of a missing probe source only prints an error, and without the current probe the loop bench printed margins of 129 to 66 degrees, so the loop sequence now checks that every source it sets exists and reads 0 otherwise. In the noise sequence a detector that never crossed mid-rail left the balance point at vmid, where a working preamp behind a stuck output stage still read a passing noise; a miss now prints no offset and a noise of 1e9 uV.
 
 **Block rows with undrawn cells.** The first integrator configuration judged its row on the loop bench, whose bias, canceller, divider and detector are not drawn there, and signoff failed the row ("has no layout yet; met on the schematic"). Each block configuration now has a bench of its own block: intloop runs the drawn integrator with its bias lines from bench diodes, and the detector's noise bench takes the bias block as its bias source, which is not a cell of that configuration.
 
@@ -86,9 +86,19 @@ Each entry is a failure met while building the design, with its cause and the fi
 | 2 | Auto-zero capacitors 4 pF instead of 2 pF, half the step of any charge left on the gates | 70.9, 2.1, 27.0, 11.4 |
 | 3 | Gate-side switches 2u instead of 4u, half their charge | 69.7, 4.2, 22.3, 14.0 |
 
-None moved the worst sample much, so the residual is neither the input pair's offset alone nor the charge of the gate switches, and none of the three was kept. The same first sample at a 1 MHz clock, which doubles every phase, read 10.4 uV instead of 71.3 uV, so the residual is what is left of a settling transient when the gates let go, not a static error. A screen with 40 pF on vcm instead of 10 pF (the summing nodes dump their charge into vcm when auto-zero starts) read 44.9 uV in the first sample, but the added capacitors have mismatch of their own and shift the draws of every device after them, so that sample is not the same draw and proves nothing; it was not kept. A run of that first sample that saved the auto-zero nodes (schematic, typical, second conversion) shows where the time goes. The OTA's offset there is 5.5 mV. After clear lets go, sump - sumn rings through +240, +185, +45, -37 and -24 uV at 0.1 us steps and is still 24 uV off when the gates open. In the same window vcm steps down by 4 mV at the clock edge inside auto-zero, when the CMFB's refresh capacitors take their charge from it, and it recovers only with the divider's 1.8 us. With the summing nodes tied to that vcm, the common-mode step reaches the differential loop through the mismatch. When the summing-node switches open at the end of auto-zero, their charge moves the gates apart by another 1 mV. The next attempts are therefore a vcm for the summing nodes that the CMFB does not load, and charge-balanced summing-node switches. Until then the row stays listed with its figure.
+None moved the worst sample much, so the residual is neither the input pair's offset alone nor the charge of the gate switches, and none of the three was kept. The same first sample at a 1 MHz clock, which doubles every phase, read 10.4 uV instead of 71.3 uV, so the residual is what is left of a settling transient when the gates let go, not a static error. A screen with 40 pF on vcm instead of 10 pF (the summing nodes dump their charge into vcm when auto-zero starts) read 44.9 uV in the first sample, but the added capacitors have mismatch of their own and shift the draws of every device after them, so that sample is not the same draw and proves nothing; it was not kept. A run of that first sample that saved the auto-zero nodes (schematic, typical, second conversion) shows where the time goes. The OTA's offset there is 5.5 mV. After clear lets go, sump - sumn rings through +240, +185, +45, -37 and -24 uV at 0.1 us steps and is still 24 uV off when the gates open. In the same window vcm steps down by 4 mV at the clock edge inside auto-zero, when the CMFB's refresh capacitors take their charge from it, and it recovers only with the divider's 1.8 us. With the summing nodes tied to that vcm, the common-mode step reaches the differential loop through the mismatch. When the summing-node switches open at the end of auto-zero, their charge moves the gates apart by another 1 mV. The three attempts recorded under the ratio row below (CMFB phases stopped through auto-zero, a shorter clear, 40 pF on vcm) act on those two causes. They lowered the residual of the middle samples, but the worst samples kept 100 to 150 uV, so the row stays listed with its figure.
 
-**Ratio under mismatch with the core extracted.** On the schematic the worst of 40 samples read 1.18%; with the drawn leaves extracted, sample 28 reads 1.62% against the specification's 1.5% (other draws, since the extracted netlist has other devices). The samples with the largest ratio error are those with the largest auto-zero residual (sample 28: 128 uV, sample 20: 107 uV), so its cause is the unsettled auto-zero above. No fix has been tried on this row yet, and it is listed.
+**Ratio under mismatch with the core extracted.** On the schematic the worst of 40 samples read 1.18%; with the drawn leaves extracted, sample 28 reads 1.62% against the specification's 1.5% (other draws, since the extracted netlist has other devices). The ratio error of each conversion splits into a part common to both polarities, which is the ladder's own mismatch, and a part of opposite sign in the two polarities, which follows the summing-node offset left by auto-zero (about 6% per mV by the design review's DR-1). In the run of sample 28 under attempt 2 below, the fine ramp after idle read 62 uV and -0.21%, and the fine ramp of the back-to-back conversion 213 uV and 1.68%.
+
+Three attempts were screened with `signoff sim` on mismatch samples 1 to 10 at typical, with the ratio bench run through its retry script, against the same samples of the unchanged design (worst 0.96% and 106.9 uV, both in sample 10). Samples 20 and 28 were run alone with signoff's header for those seeds, since the draws depend only on the seed while the netlist is unchanged.
+
+| Attempt | Change | Samples 1 to 10, worst | Samples 20 and 28 |
+|---|---|---|---|
+| 1 | CMFB phases stopped from the clear clock to the first Integrate clock, so that the refresh no longer kicks vcm inside auto-zero | 0.87%, samples 1 to 6 only; the residual of sample 4 rose from 4 to 40 uV | not run |
+| 2 | As 1, and Cint cleared in the high half of the clear clock only, which gives auto-zero half a clock more | 0.89% and 103.9 uV (sample 10) | 1.11% and 1.68% (137.7 uV) |
+| 3 | As 2, with 30 pF more on vcm (40 pF in all), which cuts the dip of vcm when auto-zero starts | 0.93% in sample 10 (136.1 uV) | 1.11% and 1.68% (148.8 uV) |
+
+The shorter clear alone read 0.91% worst of samples 1 to 10. Each change helped the middle of the spread, and none moved the worst sample, whose large offset sits in the back-to-back conversion and does not answer to more settling time or a stiffer vcm. None was kept. A fourth change, letting the input resistors' far ends float outside Integrate instead of holding them at vcm, would remove the path through which the offset becomes current, but it raised the leakage into each summing node at fast from 17 to 44.7 pA against the project's 30 pA, so it was not screened on the ratio. The cause of the back-to-back conversion's offset is not found, and the row stays listed with 1.62%.
 
 **Canceller drift under mismatch.** The summing-node common-mode drift reads 1.4 mV without mismatch but 7.99 mV worst of 10 samples, against 3 mV. The drift is the canceller amplifier's error times 1.5 (drv against x) across the 400 kOhm pair. Three attempts on the same 10 samples at typical:
 
