@@ -17,11 +17,16 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted")
-ERROR = re.compile(r"^\s*error|meas.*fail", re.IGNORECASE)
+ERROR = re.compile(r"^\s*error|meas.*fail|unable to open", re.IGNORECASE)
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
 # kit models compiled for ngspice, loaded as signoff loads them for plain decks
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+
+
+# ngspice lower-cases quoted model arguments such as d_cosim's sim_args, so $ROOT becomes a
+# link in the run folder with a lower-case name.
+ROOT_LINK = "./project"
 
 
 def expand(path, depth=0):
@@ -36,7 +41,7 @@ def expand(path, depth=0):
         if match and not os.path.isabs(match.group(2)):
             out += expand(match.group(2), depth + 1)
         else:
-            out.append(line.replace("$ROOT", ROOT))
+            out.append(line.replace("$ROOT", ROOT_LINK))
     return out
 
 
@@ -84,6 +89,10 @@ def main():
         print(f"tran_retry: {missing} is not set; run this through signoff", file=sys.stderr)
         return 2
     write_init(folder)
+    link = os.path.join(folder, ROOT_LINK)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(ROOT, link)
 
     for attempt, setting in enumerate(args.setting, start=1):
         name = f"attempt{attempt}"

@@ -56,6 +56,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Too-small timesteps with the core extracted.** With the drawn leaves extracted, the runs that carry the state machine stop on a too-small timestep at a detector flip, and each solver setting stops in other runs. At reltol 1e-3 and trtol 3 the convert run at slow and 4 of the 40 ratio samples stopped; at reltol 2e-3 the ratio run at slow, one sample and the drift run at typical; at reltol 2e-3 with trtol 2 the ratio run at slow; at reltol 1e-3 with trtol 2 one of those samples (38). Where two settings both finished, the ratio and residual agreed within 0.002 points and the codes were equal. The convert bench now runs at reltol 2e-3, which finished all its runs, and the ratio and drift benches at reltol 1e-3 with trtol 2. The cause inside the detector's flip is not found. A second ngspice run in the same process cannot help, because Icarus does not restart under d_cosim (the second run hangs with no co-simulator ports). The convert, ratio and drift benches are therefore command benches: benches/tran_retry.py runs the deck and, when the transient stops on a too-small timestep, runs it afresh at the next setting in the configuration's list (reltol 1e-3 with trtol 2, reltol 2e-3 with trtol 3, reltol 2e-3 with trtol 2) and prints which one finished as solver_attempt. A run that finishes with any ngspice error is not retried, and a run that stops at every setting fails. In `signoff sim ... ratio --corner typ` the first setting stopped at 19.5 us and the second finished with a ratio error of 0.1439%, equal to a plain run at that setting.
 
+**The retry script lost the state machine in CI.** The first version wrote the project's absolute path into d_cosim's sim_args. ngspice lower-cases that argument, so in CI's clone under a mixed-case temporary folder Icarus found no file, the converter never converted, and every ratio run failed its measurements. The project folder used while designing is all lower case, so no run there showed it. The script now links the project into each run folder under a lower-case name and gives d_cosim that relative path, and an 'Unable to open' line fails the run.
+
 ## Layout
 
 **Output coupling in the capacitor array.** The first drawn array ran the outp and outn bottom-plate lanes side by side and coupled them by 120 fF, which took the differential loop margin at typical from 102.9 to 98.7 degrees. The lanes now run under their own side's summing lane, and the two outputs couple by 42 fF (99.6 degrees with the array extracted, the rest of the loss being the plates' 334 fF to ground).
