@@ -187,21 +187,20 @@ class Mistakes(unittest.TestCase):
         figures, log = run_deck(DECK, inline(lambda t: t.replace("    alter vlazg dc = $von\n", "")))
         self.assertGreater(abs(figures["az_pm_deg"] - self.expected("az_pm_deg")), 5, log)
 
-    def test_one_operating_point_step(self):
-        figures, log = run_deck(DECK, inline(lambda t: t.replace("alter vdcx dc = $&vx\nop\n", "op\n")))
+    def assert_common_mode_missed(self, old, new, margin_mv):
+        figures, log = run_deck(DECK, inline(lambda t: t.replace(old, new)))
         ocm = float(INTEGRATE_LINE.search(log).group(1))
-        self.assertGreater(abs(ocm - output_cm_mv()), 1, log)
+        self.assertGreater(abs(ocm - output_cm_mv()), margin_mv, log)
+
+    def test_one_operating_point_step(self):
+        self.assert_common_mode_missed("alter vdcx dc = $&vx\nop\n", "op\n", 1)
 
     def test_sweep_that_stops_at_vx(self):
         # the first version of the sweep stopped at vx and lost its last point to rounding
-        figures, log = run_deck(DECK, inline(lambda t: t.replace("$&vxend", "$&vx")))
-        ocm = float(INTEGRATE_LINE.search(log).group(1))
-        self.assertGreater(abs(ocm - output_cm_mv()), 0.1, log)
+        self.assert_common_mode_missed("$&vxend", "$&vx", 0.1)
 
     def test_vdcx_off_by_a_factor_of_two(self):
-        figures, log = run_deck(DECK, inline(lambda t: t.replace("let vx = 2*v(cmc) - v(vcm)", "let vx = v(cmc) - v(vcm)")))
-        ocm = float(INTEGRATE_LINE.search(log).group(1))
-        self.assertGreater(abs(ocm - output_cm_mv()), 1, log)
+        self.assert_common_mode_missed("let vx = 2*v(cmc) - v(vcm)", "let vx = v(cmc) - v(vcm)", 1)
 
     def test_gain_in_place_of_one_side(self):
         figures, log = run_deck(DECK, inline(lambda t: t.replace("db((v(oap)-v(oan))/(v(gp)-v(gn)))", "db(v(oap)/(v(gp)-v(gn)))")))

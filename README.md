@@ -68,7 +68,7 @@ The detector:
 
 Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, two planted faults that come with them, the datasheet, the fine-to-coarse ratio under mismatch with the core extracted (1.62% against 1.5%, after three recorded attempts), the auto-zero residual and the canceller's drift under mismatch, and the CI time.
 
-The CI run of commit 4242f42 took 42 minutes (2521 s on 8 cores); its three slowest benches were ratio (43 whole-converter runs, about 238 CPU minutes), convert (four runs of three conversions, 39) and drift (three runs of two conversions, 13), read off the run folders. The run of commit 911a93b, with the ratio and drift benches at trtol 2, took 66 minutes (3982 s), and the run of commit 8440971 67 minutes (4042 s), over the 40-minute mark. The ratio bench's runs take 500 to 545 s each under a full load, and its 40 mismatch samples are the rows' own coverage, so the CI time is listed as open.
+The CI run of commit 4242f42 took 42 minutes (2521 s on 8 cores); its three slowest benches were ratio (43 whole-converter runs, about 238 CPU minutes), convert (four runs of three conversions, 39) and drift (three runs of two conversions, 13), read off the run folders. The run of commit 911a93b, with the ratio and drift benches at trtol 2, took 66 minutes (3982 s), the run of commit 8440971 67 minutes (4042 s), and the run of commit 9737ee9, the first with the retry script, 67 minutes (4010 s), over the 40-minute mark. In that run the main configuration ended in SIGNOFF OPEN with only pending rows failing, and all 43 ratio runs were measured, two of them (typical and sample 38) at the second setting. The ratio bench's runs take 500 to 545 s each under a full load, and its 40 mismatch samples are the rows' own coverage, so the CI time is listed as open.
 
 ## Pins
 
