@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl layout pictures unit signoff test convert-typ sweeps crossings mismatch clean
+.PHONY: all ctrl layout pictures unit signoff test convert-typ sweeps crossings mismatch plots clean
 
 # 0.3 LSB and one LSB inside full scale, from the typical gain of 1251 codes per volt
 ZERO_STEP := 0.00024
@@ -69,6 +69,20 @@ mismatch: ctrl
 		--out $(BUILD)/mismatch_ratio | tee $(BUILD)/mismatch_ratio.log
 	signoff sim sweeps/mismatch.toml convert --corner typ --samples 10 -j 2 \
 		--out $(BUILD)/mismatch_convert | tee $(BUILD)/mismatch_convert.log
+
+# datasheet plots: the model at every corner and the leakage bench at 0, 27 and 70 C
+PLOT_PYTHON ?= /usr/bin/python3
+LEAKAGE_RUNS := $(foreach corner,slow typ fast,$(BUILD)/plots/leakage_$(corner))
+
+plots: ctrl layout
+	mkdir -p $(BUILD)/plots
+	signoff sim signoff/tidslope.toml model --corner typ,slow,fast -j 3 --out $(BUILD)/plots/model \
+		> $(BUILD)/plots/model.log
+	for corner in slow typ fast; do \
+		signoff sim signoff/tidslope.toml leakage --corner $$corner --at temp=0,27,70 \
+			--out $(BUILD)/plots/leakage_$$corner > $(BUILD)/plots/leakage_$$corner.log || exit 1; \
+	done
+	$(PLOT_PYTHON) doc/plots.py --model $(BUILD)/plots/model --leakage $(LEAKAGE_RUNS)
 
 clean:
 	rm -rf $(BUILD)

@@ -17,6 +17,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted")
+FALLBACK = re.compile(r"Transient op started", re.IGNORECASE)
 ERROR = re.compile(r"^\s*error|meas.*fail|unable to open", re.IGNORECASE)
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
@@ -78,6 +79,8 @@ def main():
     parser.add_argument("--post", help="script that reads run.log in SIGNOFF_DIR and prints more figures")
     parser.add_argument("--setting", action="append", type=parse_setting, required=True,
                         help="RELTOL,XTRTOL to try, in order")
+    # A 1 TOhm shunt on every node lets a stopped ratio sample through; it draws 0.6 pA at
+    # mid-rail, under the switches' own leakage.
     parser.add_argument("--rshunt", default="1e12")
     args = parser.parse_args()
 
@@ -118,6 +121,11 @@ def main():
 
         with open(os.path.join(folder, "run.log"), "w") as handle:
             handle.write(text)
+        # ngspice turns a failed operating point into a transient start without an error, which
+        # leaves latches unsettled, so say so beside the figures.
+        if FALLBACK.search(text):
+            print(f"tran_retry: note: the operating point fell back to a transient start ({name}.log)",
+                  file=sys.stderr)
         for line in text.splitlines():
             if FIGURE.match(line):
                 print(line.strip())

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan, and then fixed. A second review of the fixed plan added the
 cases DR-18 to DR-21, and the review of the first cut with its layout added DR-22
-to DR-27. Each row gives the failing case, the fix that the design carries
+to DR-27. DR-28 and DR-29 are serious cases met later, the second one found by the
+model's block runs. Each row gives the failing case, the fix that the design carries
 and the test or run that covers it. Where that test belongs to later work, the row says
 so and the pending list in ``signoff/pending`` holds it.
 
@@ -33,8 +34,9 @@ so and the pending list in ``signoff/pending`` holds it.
      - The state machine shifts negative codes down by k (parameter ``NEG_SHIFT``, 1 while
        td_f stays under 60 ns).
      - ``detector`` and its row ``detector_fine_delay``; conversions 0.3 LSB either side
-       of zero at typical (``make sweeps``, run ``zero``: -1 and 0, no fold). The model's
-       ramp through zero comes with the model and is pending.
+       of zero at typical (``make sweeps``, run ``zero``: -1 and 0, no fold); the logic
+       bench's zero cases (0, +-0.04, +-0.5 and +-1.5 LSB, row ``logic_bench``); the
+       model's full-scale ramp through zero at slow and fast (row ``model_dnl``).
    * - DR-3
      - The summing-node common mode follows the input common mode by 52 to 77 mV, which
        skews the fine current through Rin mismatch and eats the sourcing ladder's headroom.
@@ -63,8 +65,10 @@ so and the pending list in ``signoff/pending`` holds it.
      - The coarse phase tests a 33rd edge; ``ovr`` only when no flip comes or the
        magnitude exceeds 1023.
      - Conversions one LSB inside each end at typical (``make sweeps``, run ``ends``:
-       -1023 and 1022 without ``ovr``); the logic bench and the model's full-scale ramp
-       are pending.
+       -1023 and 1022 without ``ovr``); the logic bench's range-end and over-range cases
+       (+-1022.5 and +-1023.5 LSB without ``ovr``, +-1024.5, +-1060 and +-1280 LSB with
+       it, row ``logic_bench``); the model's full-scale ramp, which must reach codes
+       -1024 and 1023 (rows ``model_inl`` and ``model_dnl``).
    * - DR-7
      - The loop gain of the integrator is zero at DC, so it can't show 62 dB.
      - serious
@@ -75,13 +79,16 @@ so and the pending list in ``signoff/pending`` holds it.
      - A 10 pF cap_cmim unit is larger than the kit allows for one MIM device.
      - serious
      - Eight 5 pF units a side in a 4 x 4 common-centroid array with dummies.
-     - The drawn integrator's DRC and LVS (pending).
+     - The drawn integrator's DRC and LVS (configuration ``integrator``), and its planted
+       fault, one capacitor unit left unconnected, which must fail LVS.
    * - DR-9
      - The model had no conversion gain, worth 1.6 to 3.5 LSB through the bench source alone.
      - serious
      - A block run measures the integrate slope through the bench source against the
        coarse slope at each corner.
-     - ``agree`` at slow and fast (pending with the model).
+     - The model's block runs measure the conversion gain at each corner; ``agree``
+       compares the model with three transistor conversions at every corner (row
+       ``model_agreement``).
    * - DR-10
      - rhigh input resistors fall 2300 ppm/K and swing the integrator out of range at
        70 C fast.
@@ -99,13 +106,17 @@ so and the pending list in ``signoff/pending`` holds it.
      - Reset holds the clear state; clear switches under 1.4 kOhm at slow. During clear the auto-zero path to vcm is opened and the summing nodes
        follow the outputs, because tying the outputs to vcm through the switches let the
        CMFB offset drag the vcm divider down.
-     - Logic reset test (pending); ``convert`` clears Cint in the Done clock between
+     - The logic reset test (row ``logic_reset``) and the logic bench's resets in
+       Integrate, the coarse ramp and the fine ramp, each followed by a checked
+       conversion (row ``logic_bench``); ``convert`` clears Cint in the Done clock between
        conversions of -0.5 and +0.5 V.
    * - DR-13
      - A registered steering output stops the coarse ramp a clock late.
      - lesser
      - One flip-flop samples the detector and the steering decodes from it in the same clock.
-     - ``convert`` codes; the logic bench (pending).
+     - ``convert`` codes; the logic bench, whose expected codes stop each ramp at the
+       first rising edge after the detector flips (row ``logic_bench``; its planted
+       fault, the fine ramp stopped on the wrong detector level, must fail it).
    * - DR-14
      - The vcm divider must settle within the 20 us start-up.
      - lesser
@@ -208,3 +219,12 @@ so and the pending list in ``signoff/pending`` holds it.
        that finished.
      - ``convert``, ``ratio`` and ``drift`` at every corner and ``ratio`` over 40 samples;
        every stopped run is kept in its run folder.
+   * - DR-29
+     - In the drawn capacitor array the gate track ran beside the output track, 22.9 fF
+       against the 2 pF auto-zero capacitor. With the gate held by the OTA the summing node
+       follows the output by v/87, which bends the transfer into an odd-symmetric S (model
+       INL 2.1 LSB at fast) that three conversions at -0.5, 0 and +0.5 V can't show.
+     - serious
+     - The gate track lies between the sum and mid tracks, which hold still (0.29 fF).
+     - ``model`` at slow and fast (row ``model_inl``), whose block runs read the
+       integrator's droop at rest; ``agree`` at every corner with inputs of +-0.6 V.

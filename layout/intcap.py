@@ -137,8 +137,11 @@ for i in range(1, GRID - 1):
         block.rect("Metal5", column_x(0) + UNIT, middle - 1.5, x0, middle + 1.5)
 
 # switch block above the array
-# A vss track keeps the clock tracks off vcm.
-TRACKS = ["sum", "out", "g", "mid", "z", "y", "vcm", "vss", "azg", "azgb", "azs", "azsb", "clr", "clrb"]
+# The gate track must not run beside the out track: their coupling, in series with the
+# auto-zero capacitor, lets the summing node follow the output (22.9 fF against 2 pF gave
+# the integrator an effective gain of 87). It lies between sum and mid instead, which hold
+# still. A vss track keeps the clock tracks off vcm.
+TRACKS = ["out", "sum", "g", "mid", "z", "y", "vcm", "vss", "azg", "azgb", "azs", "azsb", "clr", "clrb"]
 track_base = top_of_array + 10.0
 track_y = {net: track_base + PITCH * k for k, net in enumerate(TRACKS)}
 track_x = {net: [] for net in TRACKS}

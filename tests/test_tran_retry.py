@@ -24,6 +24,9 @@ if outcome == "stop":
     print("run simulation(s) aborted")
 elif outcome == "error":
     print("Error: measure  c1_on  when(WHEN) : out of interval")
+elif outcome == "fallback":
+    print("Warning: Transient op started")
+    print("Transient op finished successfully")
 elif outcome == "missing":
     print("./project/build/tidslope_ctrl.vvp: Unable to open input file.")
 print("slope_a = 1.5")
@@ -81,6 +84,16 @@ class Retry(unittest.TestCase):
         self.assertIn("setting_seen = 0.002_3", result.stdout)
         with open(os.path.join(self.run_folder, "run.log")) as handle:
             self.assertIn("setting_seen = 0.002_3", handle.read())
+
+    def test_operating_point_fallback_is_noted(self):
+        result = self.retry("0.001,2=fallback")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("fell back to a transient start (attempt1.log)", result.stderr)
+        self.assertIn("solver_attempt = 1", result.stdout)
+
+    def test_settled_operating_point_has_no_note(self):
+        result = self.retry("0.001,2=ok")
+        self.assertNotIn("fell back", result.stderr)
 
     def test_every_setting_stopped_fails(self):
         result = self.retry("0.001,2=stop;0.002,3=stop;0.002,2=stop")

@@ -1,0 +1,52 @@
+# Routed tidslope_ctrl at one Liberty corner, with the flow's own parasitics
+foreach name {FLOW_RESULTS FLOW_SDC FLOW_LIBERTY FLOW_CORNER FLOW_SUMMARY} {
+  if { ![info exists ::env($name)] } {
+    puts stderr "sta.tcl: $name is not set"
+    exit 1
+  }
+}
+set results $::env(FLOW_RESULTS)
+
+read_liberty $::env(FLOW_LIBERTY)
+read_db $results/6_final.odb
+read_sdc $::env(FLOW_SDC)
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]
+
+# 5% on every cell and net delay, clock paths included
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+source [file join [file dirname [info script]] phase_gates.tcl]
+
+# paths for the log
+foreach pin $gate_pins {
+  report_checks -path_delay min -to $pin -format full_clock_expanded
+}
+report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout}
+report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout}
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# Signal nets with two or more pins and no wire are unrouted.
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {
+  if { [$net getSigType] ni {SIGNAL CLOCK} } {
+    continue
+  }
+  set pins [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+  if { $pins >= 2 && [$net getWire] eq "NULL" } {
+    puts "unrouted net [$net getName]"
+    incr unrouted
+  }
+}
+
+set summary [open $::env(FLOW_SUMMARY) w]
+puts $summary "corner $::env(FLOW_CORNER)"
+puts $summary "setup_slack_ns [sta::time_sta_ui [sta::worst_slack_cmd max]]"
+puts $summary "hold_slack_ns [sta::time_sta_ui [sta::worst_slack_cmd min]]"
+puts $summary "max_slew_violations [sta::max_slew_violation_count]"
+puts $summary "max_capacitance_violations [sta::max_capacitance_violation_count]"
+puts $summary "max_fanout_violations [sta::max_fanout_violation_count]"
+puts $summary "unrouted_nets $unrouted"
+close $summary
+exit 0

@@ -105,10 +105,12 @@ The project needs these tools on the machine, and `.ci/run` checks for each:
 |---|---|
 | `signoff` | The project's sign-off. `signoff run` runs every bench at every corner and holds each figure to its row; for the drawn blocks it also runs DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list |
 | ngspice 45 with XSPICE and its Icarus bridge (ivlng) | Circuit simulation; the state machine runs inside it through d_cosim |
-| Icarus Verilog 13 | Compiles the state machine for d_cosim |
+| Icarus Verilog 13 | Compiles the state machine for d_cosim, and runs the model, the logic testbench and the reset test |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD | Takes the state machine through the stock flow for ihp-sg13g2 and times it at the slow and fast Liberty corners (`flow/run.py`) |
 | KLayout 0.30 | Runs the layout scripts on the kit's PCells and draws the layout pictures |
 | IHP SG13G2 PDK under `$PDK_ROOT` | Devices, models, PCells and the sg13g2 standard cells |
 | Python 3, make, patch | Bench post-processing and its tests, the build, the planted faults |
+| Debian's python3-matplotlib | `make plots` only, for the datasheet's plots; CI does not draw them |
 
 ## Use
 
@@ -132,6 +134,7 @@ Make targets outside CI, each with its record in `doc/`:
 | `make crossings` | every block bench and a conversion at four corners where the ranges cross | Crossings of the ranges |
 | `make mismatch` | 10 mismatch samples of the ratio at slow and fast and of a conversion at typical | Mismatch records |
 | `make pictures` | the layer pictures of the drawn blocks in `doc/` | |
+| `make plots` | the model bench at every corner and the leakage bench at 0, 27 and 70 C, then the datasheet's plots in `doc/` | Datasheet |
 
 ## Files
 
@@ -141,7 +144,10 @@ Make targets outside CI, each with its record in `doc/`:
 | layout/ | klayout.db scripts that draw the leaves from the kit's PCells (sg13.py holds the shared routines, picture.py the pictures) |
 | benches/ | ngspice decks, their post-processing and the retry script of the converter benches; fixtures/ and measure/ hold the parts and measurements that several decks share |
 | rtl/ | The state machine and its d_cosim wrapper |
+| tb/ | The state machine's self-checking testbench around the model, and its reset test |
+| model/ | The real-number model of the analog part, its ramp testbench, and the block runs and measurements that give it its parameters |
+| flow/ | The stock-flow configuration of the state machine, its timing script and `run.py`, which runs both |
 | signoff/ | tidslope.toml (every row), integrator.toml and detector.toml (the drawn blocks), the locked limits copy and the pending list |
 | sweeps/ | The configurations of the crossing and mismatch targets |
-| doc/ | Design review table, design failure notes, the sweep, crossing and mismatch records, layout pictures |
+| doc/ | Datasheet with its plots and `plots.py`, which draws them, design review table, design failure notes, the sweep, crossing and mismatch records, layout pictures |
 | tests/ | Unit tests of the measurement scripts, known-answer decks of the bench measurements, planted faults |

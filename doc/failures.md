@@ -62,6 +62,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Output coupling in the capacitor array.** The first drawn array ran the outp and outn bottom-plate lanes side by side and coupled them by 120 fF, which took the differential loop margin at typical from 102.9 to 98.7 degrees. The lanes now run under their own side's summing lane, and the two outputs couple by 42 fF (99.6 degrees with the array extracted, the rest of the loss being the plates' 334 fF to ground).
 
+**Gate track beside the output track.** The model's block runs at fast read a droop of the integrator at rest of 999 per second, proportional to v, where the OTA's own gain of 71 dB allows 18. A probe run at typical showed sump - sumn at 2.22 mV with v at 190.9 mV while gp - gn stayed at 13.9 uV, so the summing node followed the output through the auto-zero capacitor. The extracted intcap had 22.9 fF from gp to outn (and from gn to outp), because the gate track ran beside the out track for the whole width of the switch row. With the gate held still by the OTA, that coupling against the 2 pF auto-zero capacitor moves the summing node by v/87, which bends the transfer into an odd-symmetric S that a fit through -0.5, 0 and +0.5 V can't see. The model's INL read 2.12 LSB at fast against 1.5. The tracks now run out, sum, g, mid, so the gate track lies between two nodes that hold still. The coupling fell to 0.29 fF, the droop at fast to 67 per second and the model's INL there to 0.16 LSB (`signoff sim signoff/tidslope.toml model --corner fast`).
+
 **Detector chatter from one asymmetric fringe.** One detector layout coupled o3 into d1p about 1.2 fF more than into d1n, and the detector chattered at the fine crossing. The gate contacts of d1n and d1p now face away from the drains, and every switching net keeps two tracks from d1n, d1p, o2, o3 and o4.
 
 **Detector delay with the wiring.** The drawn detector adds 7 to 8 fF on d1n and d1p behind 178 kOhm and 2 to 3 fF on o2 to o4, so the coarse delay at slow rose from 15.3 ns on the schematic to 19.9 ns, against the project row's 20 ns. Tighter placements of the same devices read 20.5 ns at slow; the drawn cell is the one with the clear tracks above.
@@ -77,6 +79,12 @@ Each entry is a failure met while building the design, with its cause and the fi
 **Block rows with undrawn cells.** The first integrator configuration judged its row on the loop bench, whose bias, canceller, divider and detector are not drawn there, and signoff failed the row ("has no layout yet; met on the schematic"). Each block configuration now has a bench of its own block: intloop runs the drawn integrator with its bias lines from bench diodes, and the detector's noise bench takes the bias block as its bias source, which is not a cell of that configuration.
 
 **Detector noise with a lone bias diode.** With nb2 taken from a single diode fed by an ideal 1 uA, the drawn detector read 143.6 uV at slow and 70 C, against 75.8 uV with the bias block; a 2 pF capacitor on nb2 only brought it to 122 uV. The cause was not found. The detector's own configuration runs the noise bench with the bias block as its bias source.
+
+## State machine and model
+
+**Untimed glitch at the phase gates.** ph1 and ph2 are the clock gated by the falling-edge toggle, and OpenSTA infers no gating check at those gates. In the first routed run toggle could change only about 0.06 ns before the clock reached the gate at fast with the derate, a glitch on a CMFB phase that the flow did not see. flow/phase_gates.tcl now finds both gates after synthesis and puts a hold data check on their enables, which the flow sources before the clock tree so that its repair sees it, and the timing script sources again. The margins are now 0.30 ns at fast and 0.75 ns at slow.
+
+**Block runs that stopped or found no operating point.** The model's first leakage run read the summing-node ammeters from an operating point, which failed at slow with the planted fault in place, and started from a supply ramp it took 518 s. The model now takes the leakage as the integrator's drift at v = 0 from its two rests, which holds the leakage and everything else that moves v there. With the planted fault the ramp run at fast stopped once on a too-small timestep. A block run that stops is run again with a 1 TOhm shunt on every node, then with that shunt and reltol 2e-4, and says so.
 
 ## Open rows
 
@@ -110,4 +118,4 @@ The shorter clear alone read 0.91% worst of samples 1 to 10. Each change helped 
 | 2 | As 1, with the input pair 16u/2u | 6.90 | 41.0 |
 | 3 | Input pair 32u/4u, Miller capacitor 2.4 pF instead of 1.2 pF | 5.70 | 65.5 |
 
-The third is kept. A pair with eight times the area would cut the first stage's offset spread by nearly three, but the worst drift fell by only a third, so most of what is left comes from elsewhere than the first stage. The row stays listed with 5.70 mV.
+The third is kept. A pair with eight times the area would cut the first stage's offset spread by nearly three, but the worst drift fell by only a third, so most of what is left comes from elsewhere than the first stage. The row stays listed with 5.70 mV. A fourth change, with the sense and feedback resistors twice as wide (rhigh 1u by 169u a unit, 4.4 times the area), read 4.82 mV worst against 5.03 mV with the drawn leaves extracted (`signoff sim signoff/tidslope.toml cmloop --corner typ --samples 10`), so those resistors are not the cause either, and it was not kept.
