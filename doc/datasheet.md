@@ -154,4 +154,8 @@ These figures come from `signoff sim signoff/tidslope.toml logic --corner typ` a
 
 ## Open items
 
-Everything not met is listed in `signoff/pending`, which CI prints. OPEN_ITEMS_TEXT
+Everything not met is listed in `signoff/pending`, which CI prints.
+
+- The summing-node common-mode drift of the canceller under mismatch reads 5.03 mV worst of 10 samples against the project's own 3 mV budget, after four recorded attempts. The drift without mismatch is 1.37 mV, and the specification's ratio rows, which this budget serves, hold.
+- CI takes longer than its 40-minute mark, mostly in the ratio bench's 40 mismatch samples of the whole converter.
+- The bias, the divider and the canceller are not drawn, so they enter every figure as schematics with estimated wire loads.

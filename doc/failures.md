@@ -110,6 +110,8 @@ Three attempts were screened with `signoff sim` on mismatch samples 1 to 10 at t
 
 The shorter clear alone read 0.91% worst of samples 1 to 10. Each change helped the middle of the spread, and none moved the worst sample, whose large offset sits in the back-to-back conversion and does not answer to more settling time or a stiffer vcm. None was kept. A fourth change, letting the input resistors' far ends float outside Integrate instead of holding them at vcm, would remove the path through which the offset becomes current, but it raised the leakage into each summing node at fast from 17 to 44.7 pA against the project's 30 pA, so it was not screened on the ratio. The cause of the back-to-back conversion's offset is not found, and the row stays listed with 1.62%.
 
+**Ratio and residual after the gate-track fix.** Both open rows above answered to the fix that the model's block runs led to (Layout, gate track beside the output track), so the summing node following the output by v/87 was the main cause of both. With the gate track moved, sample 28 alone read 0.28% and 14.8 uV (run through the retry script with signoff's header for seed 28), and `signoff sim signoff/tidslope.toml ratio --corner typ --samples 40` read 1.08% worst (sample 32), which meets the specification's 1.5% in every sample. The residual read 58.7 uV worst (sample 31) and 52.8 uV in sample 32, with the other 38 samples under 48 uV, so the residual row stays listed with 58.7 uV.
+
 **Canceller drift under mismatch.** The summing-node common-mode drift reads 1.4 mV without mismatch but 7.99 mV worst of 10 samples, against 3 mV. The drift is the canceller amplifier's error times 1.5 (drv against x) across the 400 kOhm pair. Three attempts on the same 10 samples at typical:
 
 | Attempt | Change | Worst of 10 (mV) | Margin at typ (deg) |
