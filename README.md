@@ -14,37 +14,42 @@ tidslope is a 10-bit differential triple-slope integrating ADC for the sensor in
 
 ## Results
 
-The integrator and the detector are drawn. Their leaves (ota, cmfb, intcap with the integrating capacitors and their switches, inres, zcd) are simulated from their extracted layouts wherever a bench uses them, and the bias, the divider and the canceller are still schematics with estimated wire loads. Because of those schematic blocks, signoff labels every figure of the main configuration "on the schematic". The figures below come from the CI run of commit 4242f42 (`.ci/run` on a clean clone, `signoff run` of each configuration, fixed seeds). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast is ff, 1.32 V, 70 C with bcs passives. The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets.
+The integrator and the detector are drawn. Their leaves (ota, cmfb, intcap with the integrating capacitors and their switches, inres, zcd) are simulated from their extracted layouts wherever a bench uses them, and the bias, the divider and the canceller are still schematics with estimated wire loads. Because of those schematic blocks, signoff labels every figure of the main configuration "on the schematic". The figures below come from the CI run of commit 65b7f2f (`.ci/run` on a clean clone, `signoff run` of each configuration, fixed seeds). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast is ff, 1.32 V, 70 C with bcs passives. The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets. The datasheet gives the same figures for a user of the IP.
 
 | Figure | Bench | Source | typ | slow | fast | Limit |
 |---|---|---|---|---|---|---|
-| Codes for -0.5, 0, +0.5 V | convert | extracted core | -617, -1, 616 | -569, -1, 568 | -667, -1, 666 | |
+| Codes for -0.5, 0, +0.5 V | convert | extracted core | -626, 0, 625 | -575, 0, 574 | -680, 0, 679 |  |
 | Distance from the best-fit line | convert | extracted core | 0.33 LSB | 0.33 LSB | 0.33 LSB | 4 LSB |
-| Same at a 4 MHz clock (stretch) | convert | extracted core | 0.33 LSB | | | 4 LSB |
-| Longest conversion | convert | extracted core | 79 clocks | 68 clocks | 68 clocks | 104 clocks |
-| Supply current, clock running | convert | extracted core | 84.3 uA | 59.4 uA | 125.3 uA | 170 uA at typ |
-| Fine-to-coarse ratio error, no mismatch | ratio | extracted core | 0.14% (*) | | | 1.5% |
-| Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | extracted core | 1.62% (not met, one sample stopped) | | | 1.5% |
-| Auto-zero residual, worst of 40 samples | ratio | extracted core | 128 uV (not met) | | | 50 uV (project row) |
-| OTA gain in the loop | loop | extracted leaves | 80.5 dB | 81.7 dB (*) | 67.0 dB | 62 dB |
-| Loop phase margin | loop | extracted leaves | 99.5 deg | 98.3 deg (*) | 100.2 deg | 55 deg |
-| CMFB loop phase margin | loop | extracted leaves | 89.6 deg | 88.6 deg (*) | 88.6 deg | 45 deg |
+| Same at a 4 MHz clock (stretch) | convert | extracted core | 0.33 LSB |  |  | 4 LSB |
+| Longest conversion | convert | extracted core | 70 clocks | 88 clocks | 82 clocks | 104 clocks |
+| Supply current, clock running | convert | extracted core | 84.4 uA | 59.3 uA | 124.3 uA | 170 uA at typ |
+| Fine-to-coarse ratio error, no mismatch | ratio | extracted core | 0.25% | 0.11% | 0.36% | 1.5% |
+| Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | extracted core | 1.08% (sample 32) |  |  | 1.5% |
+| Auto-zero residual, worst of 40 samples | ratio | extracted core | 58.7 uV (sample 31, not met) |  |  | 50 uV (project row) |
+| Model INL over a full-scale ramp | model | model, block runs on the extracted core |  | 0.14 LSB | 0.16 LSB | 1.5 LSB at slow and fast |
+| Model DNL, most negative | model | model, block runs on the extracted core |  | -0.13 LSB | -0.13 LSB | -0.9 LSB at slow and fast |
+| Model against transistor codes, worst of three inputs | agree | model and extracted core | 0 LSB | 0 LSB | 0 LSB | 1 LSB |
+| OTA gain in the loop | loop | extracted leaves | 80.5 dB | 81.7 dB | 67.0 dB | 62 dB |
+| Loop phase margin | loop | extracted leaves | 99.5 deg | 98.3 deg | 100.2 deg | 55 deg |
+| CMFB loop phase margin | loop | extracted leaves | 89.6 deg | 88.6 deg | 88.6 deg | 45 deg |
 | Detector noise at 70 C (.noise estimate) | noise | extracted zcd | 36.8 uV | 75.8 uV | 50.0 uV | 150 uV (100 uV stretch) |
 | Detector delay, coarse and fine slope | detector | extracted zcd | 16.2, 35.8 ns | 19.9, 44.6 ns | 13.8, 42.0 ns | 20, 100 ns (project rows) |
 | Bias settling after a 10 us supply ramp | startup | schematic | 5.1 us | 6.0 us | 4.3 us | 20 us |
-| Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | 0 LSB (*) | 0 LSB | 0 LSB | 1 LSB (project row) |
+| Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project row) |
 | Canceller loop phase margin | cmloop | schematic | 65.5 deg | 67.3 deg | 64.6 deg | 45 deg (project row) |
 | Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | schematic | 1.37 mV | 1.46 mV | 1.59 mV | 3 mV (project row) |
-| Same, worst of 10 mismatch samples | cmloop | schematic | 5.03 mV (not met) | | | 3 mV (project row) |
+| Same, worst of 10 mismatch samples | cmloop | schematic | 5.03 mV (sample 10, not met) |  |  | 3 mV (project row) |
 | Leakage into each summing node | leakage | extracted inres | 1.6 pA | 0.3 pA | 17.0 pA | 30 pA (project row) |
-| Divider ratio error alone, worst of 40 samples | divider | schematic | 0.67% | | | 0.9% (project row) |
+| Divider ratio error alone, worst of 40 samples | divider | schematic | 0.67% (sample 40) |  |  | 0.9% (project row) |
+| Failures of the logic testbench | logic | RTL and model | 0 of 335 cases |  |  | 0 |
+| Outputs unknown after reset | logic | RTL | 0 |  |  | 0 |
+| Setup and hold slack after routing, slow and fast Liberty, 5% derate | flow | routed state machine | 148.8, 0.15 ns |  |  | 0 ns or more |
+| Routing and design-rule violations | flow | routed state machine | 0 |  |  | 0 |
 | Integrator alone, OTA gain | intloop | extracted leaves | 80.7 dB | 80.5 dB | 71.0 dB | 62 dB (integrator configuration) |
 
-Figures marked (*) come from `signoff sim` runs of one bench at one corner, made with the retry script and the loop sequence's new operating point in place: loop at slow, drift at typical (first setting) and ratio at typical (second setting, after the first stopped at 19.5 us).
+The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The model's parameters come from block runs at each corner through the same netlists (model/), and `agree` converts +1.5 mV, -0.6 V and +0.6 V on transistors and on the model. The model bench runs at slow and fast, the corners of its rows. The logic and flow rows have no corner: the testbench runs in Icarus and the flow times its own slow and fast Liberty corners.
 
-The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The drawn detector's wiring narrows that bandwidth, so at typical and fast its figure is lower than the schematic's (67 and 70 uV) at the same preamp gain; at slow it is higher (75.8 against 67.8 uV on the schematic). Both planted faults are caught: bias_settle reads 60 us with the start-up leg of the bias opened, and LVS of intcap fails with a capacitor unit left unconnected.
-
-The CI run of commit 4242f42 ended in SIGNOFF FAIL on the main configuration, because three runs stopped on a too-small timestep and left their rows unmeasured. Runs that carry the state machine stop now and then at a detector flip with the leaves extracted, and which runs stop changes with the solver setting (design failure notes, Top level). Solver settings chosen per bench still left one stopped run at typical in the CI run of commit 911a93b. The convert, ratio and drift benches now run through `benches/tran_retry.py`, which starts the deck afresh at the next setting of a fixed list when one stops and prints the setting that finished as `solver_attempt`.
+All four planted faults are caught: the start-up leg of the bias opened fails bias_settle, a capacitor unit left unconnected fails LVS of intcap, the fine tap of the divider moved one ladder node fails model_dnl at slow and fast, and the fine ramp stopped on the wrong detector level fails the logic testbench.
 
 ### Layout
 
@@ -66,9 +71,9 @@ The detector:
 
 ### Open items
 
-Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the real-number model and its rows, the logic bench and reset test, the stock flow of the state machine, two planted faults that come with them, the datasheet, the fine-to-coarse ratio under mismatch with the core extracted (1.62% against 1.5%, after three recorded attempts), the auto-zero residual and the canceller's drift under mismatch, and the CI time.
+Everything that is not met is listed in `signoff/pending`, which CI prints. Two of the project's own rows are open after their recorded attempts: the auto-zero residual (58.7 uV worst of 40 mismatch samples against 50 uV) and the canceller's summing-node drift under mismatch (5.03 mV worst of 10 samples against 3 mV). Both budgets serve the specification's ratio row, which now holds in every sample. The causes and the attempts are in the design failure notes (Open rows).
 
-The CI run of commit 4242f42 took 42 minutes (2521 s on 8 cores); its three slowest benches were ratio (43 whole-converter runs, about 238 CPU minutes), convert (four runs of three conversions, 39) and drift (three runs of two conversions, 13), read off the run folders. The run of commit 911a93b, with the ratio and drift benches at trtol 2, took 66 minutes (3982 s), the run of commit 8440971 67 minutes (4042 s), and the run of commit 9737ee9, the first with the retry script, 67 minutes (4010 s), over the 40-minute mark. In that run the main configuration ended in SIGNOFF OPEN with only pending rows failing, and all 43 ratio runs were measured, two of them (typical and sample 38) at the second setting. The ratio bench's runs take 500 to 545 s each under a full load, and its 40 mismatch samples are the rows' own coverage, so the CI time is listed as open.
+The CI run of commit 65b7f2f took 78 minutes (4667 s on 8 cores, exit 0). The integrator and detector configurations ended in SIGNOFF PASS, and the main configuration in SIGNOFF OPEN with only the two listed rows failing (28 of 30 spec items, the faults check 3 of 3). Its spec check took 4435 s, most of it in the ratio bench's 43 whole-converter runs of about 9 to 10 minutes each; agree (three transistor conversions a corner beside the model's block runs) and convert come next. Earlier runs took 67 minutes (4010 s, commit 9737ee9) before the model's and the agreement's runs were added. CI aims at 30 minutes, and the ratio bench's 40 mismatch samples are the rows' own coverage, so the CI time is listed as open.
 
 ## Pins
 

@@ -52,7 +52,7 @@ Every phase starts on a rising clock edge.
 | Fine | up to 36 | Itop/32 the other way until the first edge that finds it flipped back |
 | Done | 1 | code and ovr latched, done high for this clock, Cint cleared |
 
-A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. The longest conversion of the transistor runs took 79 clocks (convert bench, typical). code and ovr change at the rising edge that raises done and hold until the next conversion's Done clock, so the host can read them on the falling edge while done is high or any time before the next done.
+A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. The longest conversion of the transistor runs took 88 clocks (convert bench, slow). code and ovr change at the rising edge that raises done and hold until the next conversion's Done clock, so the host can read them on the falling edge while done is high or any time before the next done.
 
 The magnitude is 32 Nc - Nf. Because the detector's fine delay and the count quantisation fold the transfer back at zero, negative codes are shifted down by one code (`NEG_SHIFT`), which leaves a step under half an LSB at zero. ovr is set only when no flip comes by the 33rd coarse edge or the magnitude exceeds 1023, so the top codes of both signs exist.
 
@@ -60,18 +60,18 @@ After a reset the state machine clears Cint for one clock and waits 32 idle cloc
 
 ## Electrical characteristics
 
-Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with worst-case passives; fast is ff, 1.32 V, 70 C with best-case passives. "Extracted" means that the drawn leaves (ota, cmfb, intcap, inres, zcd) were simulated from their extracted layouts with the bias, the divider and the canceller as schematics. Unless a row says otherwise, transistor figures come from the CI run of commit 9737ee9 (`signoff run signoff/tidslope.toml`).
+Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with worst-case passives; fast is ff, 1.32 V, 70 C with best-case passives. "Extracted" means that the drawn leaves (ota, cmfb, intcap, inres, zcd) were simulated from their extracted layouts with the bias, the divider and the canceller as schematics. Unless a row says otherwise, figures come from the CI run of commit 65b7f2f (`signoff run signoff/tidslope.toml`).
 
 | Parameter | Condition | typ | slow | fast | Limit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 bits and sign | | | | |
-| Gain | codes for -0.5 and +0.5 V | 1233 codes/V | 1137 codes/V | 1333 codes/V | | extracted |
-| Code at 0 V | | -1 | -1 | -1 | | extracted |
+| Gain | codes for -0.5 and +0.5 V | 1251 codes/V | 1149 codes/V | 1359 codes/V | | extracted |
+| Code at 0 V | | 0 | 0 | 0 | | extracted |
 | Distance of the codes for -0.5, 0, +0.5 V from their best-fit line | | 0.33 LSB | 0.33 LSB | 0.33 LSB | 4 LSB | extracted |
-| Longest conversion | | 79 clocks | 68 clocks | 68 clocks | 104 clocks | extracted |
-| Supply current, clock running | | 84.3 uA | 59.4 uA | 125.3 uA | 170 uA at typ | extracted |
-| Fine-to-coarse ratio error | no mismatch | 0.14% | 0.44% | 0.51% | 1.5% | extracted |
-| Fine-to-coarse ratio error | worst of 40 mismatch samples | 1.62% (not met) | | | 1.5% | extracted |
+| Longest conversion | | 70 clocks | 88 clocks | 82 clocks | 104 clocks | extracted |
+| Supply current, clock running | | 84.4 uA | 59.3 uA | 124.3 uA | 170 uA at typ | extracted |
+| Fine-to-coarse ratio error | no mismatch | 0.25% | 0.11% | 0.36% | 1.5% | extracted |
+| Fine-to-coarse ratio error | worst of 40 mismatch samples | 1.08% | | | 1.5% | extracted |
 | OTA gain in the integrator loop | | 80.5 dB | 81.7 dB | 67.0 dB | 62 dB | extracted |
 | Loop phase margin | | 99.5 deg | 98.3 deg | 100.2 deg | 55 deg | extracted |
 | CMFB phase margin | | 89.6 deg | 88.6 deg | 88.6 deg | 45 deg | extracted |
@@ -79,17 +79,17 @@ Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with worst-case passives; fa
 | Detector delay, coarse and fine slope | | 16.2, 35.8 ns | 19.9, 44.6 ns | 13.8, 42.0 ns | 20, 100 ns | extracted |
 | Bias settling after a 10 us supply ramp | to 1% | 5.1 us | 6.0 us | 4.3 us | 20 us | schematic |
 | Leakage into each summing node | 70 C at fast, corner's temperature elsewhere | 1.6 pA | 0.3 pA | 17.0 pA | 30 pA | extracted inres |
-| Model INL over a full-scale ramp | | 0.13 LSB | 0.14 LSB | 0.16 LSB | 1.5 LSB | model (block runs extracted) |
-| Model DNL, most negative | | -0.13 LSB | -0.13 LSB | -0.13 LSB | -0.9 LSB | model (block runs extracted) |
+| Model INL over a full-scale ramp | | 0.13 LSB (*) | 0.14 LSB | 0.16 LSB | 1.5 LSB | model (block runs extracted) |
+| Model DNL, most negative | | -0.13 LSB (*) | -0.13 LSB | -0.13 LSB | -0.9 LSB | model (block runs extracted) |
 | Model against transistor codes | +1.5 mV, -0.6 V, +0.6 V | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted |
 
-The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the detector's .noise output over its bandwidth and refers it to the input.
+The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the detector's .noise output over its bandwidth and refers it to the input. CI runs the model bench at slow and fast only, the corners of its rows; the typical figures marked (*) come from a `signoff sim signoff/tidslope.toml model --corner typ` run of the same design.
 
 ## Code error over the range
 
 The real-number model in model/ runs the state machine unchanged around the integrator, the two reference currents with their measured ratio in each polarity, the OTA's finite gain, the summing-node leakage and the detector's delays and offset. Its parameters come from block runs at the same corner through the transistor netlists (benches/model.py). A full-scale ramp through the model gives the code error below.
 
-Each corner's ramp converts 17,040 inputs, eight a LSB, from 4% below to 4% above full scale, so every code from -1024 to 1023 is met. INL is taken against the least-squares line through the code transition levels, and DNL is each code's width over the mean width. The figures below come from `signoff sim signoff/tidslope.toml model --corner C` runs made with the present layout (typ and slow in one run, fast in another).
+Each corner's ramp converts 17,040 inputs, eight a LSB, from 4% below to 4% above full scale, so every code from -1024 to 1023 is met. INL is taken against the least-squares line through the code transition levels, and DNL is each code's width over the mean width. The figures below come from `signoff sim signoff/tidslope.toml model --corner C` runs of the present design (typ and slow in one run, fast in another), which read the same INL and DNL at slow and fast as the CI run of commit 65b7f2f. DNL reads in steps of 1/8 LSB, the ramp's step. The plot is drawn by doc/plots.py (`make plots`).
 
 | Figure | typ | slow | fast | Limit |
 |---|---|---|---|---|
@@ -150,7 +150,7 @@ The same RTL goes through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py) a
 | Standard cells (flip-flops) | 330 (43) | |
 | Core area | 14,005 um2 in a 160 x 160 um die | |
 
-These figures come from `signoff sim signoff/tidslope.toml logic --corner typ` and `signoff sim signoff/tidslope.toml flow --corner typ` runs of the present RTL. Both planted faults of the logic side are caught. With the fine ramp stopped on the wrong detector level the testbench reports 172 failures, and with the fine tap of the divider moved one ladder node the model's DNL reads -1 LSB at slow and fast.
+These figures come from the CI run of commit 65b7f2f. Both planted faults of the logic side are caught there (the faults check). In runs made while building, the fine ramp stopped on the wrong detector level gave 172 failures of the testbench, and the fine tap of the divider moved one ladder node gave a DNL of -1 LSB at slow and fast.
 
 ## Open items
 
