@@ -6,6 +6,7 @@ rsup vsupply vdd 1
 
 * bias lines from bench currents into the same diodes as in the bias block
 ibn vsupply nb1 1u
+* 2u/1u and 4u/1u: the bias block's nb1 and pb1 diodes, so the OTA sees its own bias levels
 xdn nb1 nb1 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ibp pb1 0 1u
 xdp pb1 pb1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -52,7 +52,7 @@ Every phase starts on a rising clock edge.
 | Fine | up to 36 | Itop/32 the other way until the first edge that finds it flipped back |
 | Done | 1 | code and ovr latched, done high for this clock, Cint cleared |
 
-A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. The longest conversion of the transistor runs took 88 clocks (convert bench, slow). code and ovr change at the rising edge that raises done and hold until the next conversion's Done clock, so the host can read them on the falling edge while done is high or any time before the next done.
+A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. The longest conversion of the transistor runs took 88 clocks (convert bench, slow, CI run of commit 65b7f2f). code and ovr change at the rising edge that raises done and hold until the next conversion's Done clock, so the host can read them on the falling edge while done is high or any time before the next done.
 
 The magnitude is 32 Nc - Nf. Because the detector's fine delay and the count quantisation fold the transfer back at zero, negative codes are shifted down by one code (`NEG_SHIFT`), which leaves a step under half an LSB at zero. ovr is set only when no flip comes by the 33rd coarse edge or the magnitude exceeds 1023, so the top codes of both signs exist.
 

@@ -82,9 +82,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 ## State machine and model
 
-**Untimed glitch at the phase gates.** ph1 and ph2 are the clock gated by the falling-edge toggle, and OpenSTA infers no gating check at those gates. In the first routed run toggle could change only about 0.06 ns before the clock reached the gate at fast with the derate, a glitch on a CMFB phase that the flow did not see. flow/phase_gates.tcl now finds both gates after synthesis and puts a hold data check on their enables, which the flow sources before the clock tree so that its repair sees it, and the timing script sources again. The margins are now 0.30 ns at fast and 0.75 ns at slow.
+**Untimed glitch at the phase gates.** ph1 and ph2 are the clock gated by the falling-edge toggle, and OpenSTA infers no gating check at those gates. In the first routed run toggle could change only about 0.06 ns before the clock reached the gate at fast with the derate, a glitch on a CMFB phase that the flow did not see. flow/phase_gates.tcl now finds both gates after synthesis and puts a hold data check on their enables, which the flow sources before the clock tree so that its repair sees it, and the timing script sources again. The margins are now 0.30 ns at fast and 0.75 ns at slow, read off the timing reports of `signoff sim signoff/tidslope.toml flow --corner typ` runs made while building.
 
-**Block runs that stopped or found no operating point.** The model's first leakage run read the summing-node ammeters from an operating point, which failed at slow with the planted fault in place, and started from a supply ramp it took 518 s. The model now takes the leakage as the integrator's drift at v = 0 from its two rests, which holds the leakage and everything else that moves v there. With the planted fault the ramp run at fast stopped once on a too-small timestep. A block run that stops is run again with a 1 TOhm shunt on every node, then with that shunt and reltol 2e-4, and says so.
+**Block runs that stopped or found no operating point.** The model's first leakage run read the summing-node ammeters from an operating point, which failed at slow with the planted fault in place, and started from a supply ramp it took 518 s. The model now takes the leakage as the integrator's drift at v = 0 from its two rests, which holds the leakage and everything else that moves v there. With the planted fault the ramp run at fast stopped once on a too-small timestep (`signoff sim signoff/tidslope.toml model --corner slow` and `--corner fast` on a patched copy, made while building). A block run that stops is run again with a 1 TOhm shunt on every node, then with that shunt and reltol 2e-4, and says so.
 
 ## Open rows
 
