@@ -14,7 +14,7 @@ SWEEP := signoff sim signoff/tidslope.toml convert --corner typ --at fclk=2e6
 
 # drawn leaves, from the kit's PCells
 KLAYOUT ?= klayout
-DRAWN := ota cmfb intcap inres zcd
+DRAWN := ota cmfb intcap inres zcd refdiv bias cmcancel
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 all: ctrl layout

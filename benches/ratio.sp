@@ -49,6 +49,7 @@ covr ovr 0 5f
 .control
 set num_threads=1
 run
+rusage all
 let vhalf = v(half_ref)[0]
 let period = v(period_ref)[0]
 let tbegin = v(begin_ref)[0]
