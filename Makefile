@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl layout pictures unit signoff test convert-typ sweeps crossings mismatch plots clean
+.PHONY: all ctrl layout pictures unit signoff test convert convert-typ sweeps crossings mismatch plots clean
 
 # 0.3 LSB and one LSB inside full scale, from the typical gain of 1251 codes per volt
 ZERO_STEP := 0.00024
@@ -45,8 +45,20 @@ signoff: ctrl layout
 
 test: unit signoff
 
-convert-typ: ctrl
+convert-typ: ctrl layout
 	signoff sim signoff/tidslope.toml convert --corner typ
+
+# three conversions of the inputs in X (differential volts, in order) at one corner,
+# for example: make convert X="0.1 -0.2 0.3" CORNER=slow
+X ?= 0 -0.5 0.5
+CORNER ?= typ
+
+convert: ctrl layout
+	mkdir -p $(BUILD)
+	$(if $(filter 3,$(words $(X))),,$(error X takes three inputs in volts, not "$(X)"))
+	signoff sim signoff/tidslope.toml convert --corner $(CORNER) --at fclk=2e6 \
+		--at x1=$(word 1,$(X)) --at x2=$(word 2,$(X)) --at x3=$(word 3,$(X)) \
+		--out $(BUILD)/convert_$(CORNER) | tee $(BUILD)/convert_$(CORNER).log
 
 sweeps: ctrl
 	mkdir -p $(BUILD)/sweeps

@@ -7,6 +7,8 @@ tidslope drift: a conversion from drifted auto-zero gates and CMFB node, then a 
 .param tper={1/fclk}
 .param trst={4*tper}
 .param tstart={(floor(trst/tper)+40)*tper}
+* The run stops in the second conversion's done clock; tstop only bounds a run whose
+* converter never finishes.
 .param tstop={tstart+210*tper}
 .param vcmin={vdd/2}
 
@@ -30,6 +32,11 @@ vrst rsts 0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
 rrst rsts rst_n 1k
 vstart starts 0 pwl(0 0 {tstart-0.25*tper} 0 {tstart-0.25*tper+2n} {vdd})
 rstart starts start 1k
+
+* done pulses counted as one volt each on 1 pF, to stop the run in the second one
+gcount 0 donecount done 0 {1p*fclk/vdd}
+ccount donecount 0 1p
+rcount donecount 0 1e12
 
 * constants for the control block
 vperiod period_ref 0 {tper}
@@ -64,11 +71,14 @@ bcode codev 0 v=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code
 .ic v(xdut.xint.gp)={0.38*vdd+0.3} v(xdut.xint.gn)={0.38*vdd-0.3} v(xdut.xint.cmc)={vdd}
 
 * Solver settings are set by benches/tran_retry.py, which runs this deck.
+* KLU solves the extracted netlist a few percent faster, with the same figures
+.options klu
 .tran 20n {tstop}
-.save v(period_ref) v(half_ref) v(done) v(codev) v(ovr) v(xdut.xint.gp) v(xdut.xint.gn) v(xdut.xint.cmc)
+.save v(period_ref) v(half_ref) v(done) v(donecount) v(codev) v(ovr) v(xdut.xint.gp) v(xdut.xint.gn) v(xdut.xint.cmc)
 
 .control
 set num_threads=1
+stop when v(donecount) > 1.5
 run
 let vhalf = v(half_ref)[0]
 let tquarter = 0.25*v(period_ref)[0]

@@ -5,22 +5,25 @@ tidslope ratio: coarse and fine ramp slopes of the converter in both polarities
 * one conversion of +x then one of -x; x keeps the fine ramp long at every corner
 .param x=0.45
 .param tper={1/fclk}
-.param trst=12u
-.param tstart={(floor(trst/tper)+40)*tper}
+.param trst={4*tper}
+* reset, one clear clock and the state machine's 32 idle clocks, and a margin of two
+.param tstart={(floor(trst/tper)+36)*tper}
 .param tchange={tstart+40*tper}
-* two conversions of 90 clocks at most at this input, and a margin
-.param tstop={tstart+190*tper}
+* The run stops in the second conversion's done clock. tstop only bounds a run whose
+* converter never finishes: two conversions of 104 clocks and a margin.
+.param tstop={tstart+215*tper}
 .param vcmin={vdd/2}
 
-* supply ramps up in 10 us, the bias starts itself
-vsup vsupply 0 pwl(0 0 10u {vdd})
+* Supply already up, with every node starting from zero. The bias starts itself within
+* the reset and idle clocks; the startup bench judges the start-up from a supply ramp.
+vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
-vrefsup vrefsup 0 pwl(0 0 10u {vdd})
+vrefsup vrefsup 0 {vdd}
 iref vrefsup iref 1u
 rirefpar vrefsup iref 100meg
 
-vinp inps 0 pwl(0 0 10u {vcmin+x/2} {tchange} {vcmin+x/2} {tchange+100n} {vcmin-x/2})
-vinn inns 0 pwl(0 0 10u {vcmin-x/2} {tchange} {vcmin-x/2} {tchange+100n} {vcmin+x/2})
+vinp inps 0 pwl(0 {vcmin+x/2} {tchange} {vcmin+x/2} {tchange+100n} {vcmin-x/2})
+vinn inns 0 pwl(0 {vcmin-x/2} {tchange} {vcmin-x/2} {tchange+100n} {vcmin+x/2})
 rinp inps inp 1k
 rinn inns inn 1k
 
@@ -29,6 +32,11 @@ rclk clks clk 1k
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
 rrst rsts rst_n 1k
 vstart starts 0 pwl(0 0 {tstart-0.25*tper} 0 {tstart-0.25*tper+2n} {vdd})
+
+* done pulses counted as one volt each on 1 pF, to stop the run in the second one
+gcount 0 donecount done 0 {1p*fclk/vdd}
+ccount donecount 0 1p
+rcount donecount 0 1e12
 
 * constants for the control block
 vperiod period_ref 0 {tper}
@@ -42,14 +50,17 @@ cdone done 0 5f
 covr ovr 0 5f
 
 * Solver settings are set by benches/tran_retry.py, which runs this deck.
+* KLU solves the extracted netlist a few percent faster, with the same figures
+.options klu
 .tran 20n {tstop} uic
-.save v(period_ref) v(begin_ref) v(half_ref) v(done) v(xdut.outp) v(xdut.outn) v(xdut.sump) v(xdut.sumn)
+.save v(period_ref) v(begin_ref) v(half_ref) v(done) v(donecount) v(xdut.outp) v(xdut.outn) v(xdut.sump) v(xdut.sumn)
 + v(xdut.rp) v(xdut.rn) v(xdut.tp) v(xdut.tn) v(xdut.int)
 
 .control
 set num_threads=1
+stop when v(donecount) > 1.5
 run
-rusage all
+rusage totiter tranpoints accept rejected loadtime trantime
 let vhalf = v(half_ref)[0]
 let period = v(period_ref)[0]
 let tbegin = v(begin_ref)[0]

@@ -46,14 +46,32 @@ def expand(path, depth=0):
     return out
 
 
+def split_defaults(lines):
+    """The .param lines that open a deck, before its first circuit line, and the rest.
+
+    ngspice keeps the last value given to a parameter, so these defaults are written
+    above signoff's header, whose --at values then stand.
+    """
+    defaults = []
+    for index, line in enumerate(lines):
+        stripped = line.strip().lower()
+        if stripped.startswith(".param") or (stripped.startswith("+") and defaults
+                                             and defaults[-1] == index - 1):
+            defaults.append(index)
+        elif stripped and not stripped.startswith("*"):
+            break
+    chosen = set(defaults)
+    return ([lines[i] for i in defaults], [line for i, line in enumerate(lines) if i not in chosen])
+
+
 def build_deck(deck_path, header, netlist, setting, rshunt):
     lines = expand(deck_path)
-    body = lines[1:]
+    defaults, body = split_defaults(lines[1:])
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
     reltol, xtrtol = setting
     return "\n".join(
-        [lines[0], f".include {header}", f".include {netlist}"] + body
+        [lines[0]] + defaults + [f".include {header}", f".include {netlist}"] + body
         + [f".options reltol={reltol} xtrtol={xtrtol} rshunt={rshunt}", ".end", ""])
 
 

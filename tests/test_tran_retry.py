@@ -142,6 +142,26 @@ class Deck(unittest.TestCase):
         self.assertEqual(lines[1:3], [".include /h.spice", ".include /c.spice"])
         self.assertEqual(lines[-2:], [".options reltol=0.001 xtrtol=2 rshunt=1e12", ".end"])
 
+    def test_defaults_go_above_the_header(self):
+        deck = tran_retry.build_deck("benches/convert.sp", "/h.spice", "/c.spice", (1e-3, 2), "1e12")
+        lines = deck.splitlines()
+        header = lines.index(".include /h.spice")
+        defaults = [k for k, line in enumerate(lines) if line.startswith(".param x1=")]
+        self.assertEqual(len(defaults), 1)
+        self.assertLess(defaults[0], header)
+        # the fixture's own parameters stay below the header
+        self.assertGreater(lines.index(".param tper={1/fclk}"), header)
+
+    def test_split_defaults(self):
+        lines = ["* inputs", ".param a=1", "+ b=2", "", ".param c=3", ".include x.sp", ".param d=4"]
+        defaults, rest = tran_retry.split_defaults(lines)
+        self.assertEqual(defaults, [".param a=1", "+ b=2", ".param c=3"])
+        self.assertEqual(rest, ["* inputs", "", ".include x.sp", ".param d=4"])
+
+    def test_no_defaults(self):
+        lines = ["v1 a 0 1", ".param a=1"]
+        self.assertEqual(tran_retry.split_defaults(lines), ([], lines))
+
 
 if __name__ == "__main__":
     unittest.main()
