@@ -70,10 +70,17 @@ xcb1 vcm vss cap_cmim w=57.7u l=57.7u
 * 57.7u square: second 5 pF, 60 kOhm x 30 pF with the load is 1.8 us
 xcb2 vcm vss cap_cmim w=57.7u l=57.7u
 
-* wire loads
-xw1 nb1 vss cparasitic c=20f
-xw2 pb1 vss cparasitic c=20f
-xw3 nb2 vss cparasitic c=20f
-xw4 pb2 vss cparasitic c=20f
-xw5 vcm vss cparasitic c=50f
+* layout dummies, every terminal on its rail
+* 2u/4u: one at each end of the core pair group
+xmdn1 vss vss vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdn2 vss vss vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2u/4u: one at each end of the core mirror group
+xmdp1 vdd vdd vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdp2 vdd vdd vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1u/97.5u: one at each side of the xrs stripes
+xrd1 vss vss vss rppd w=1u l=97.5u
+xrd2 vss vss vss rppd w=1u l=97.5u
+* 1u/115u: one at each side of the divider stripes
+xrd3 vss vss vss rppd w=1u l=115u
+xrd4 vss vss vss rppd w=1u l=115u
 .ends bias
