@@ -227,4 +227,29 @@ so and the pending list in ``signoff/pending`` holds it.
      - serious
      - The gate track lies between the sum and mid tracks, which hold still (0.29 fF).
      - ``model`` at slow and fast (row ``model_inl``), whose block runs read the
-       integrator's droop at rest; ``agree`` at every corner with inputs of +-0.6 V.
+       integrator's droop at rest; ``agree`` at every corner.
+   * - DR-31
+     - ``NEG_SHIFT`` = 1 keeps the step at zero under half an LSB only while 2 td_f/T stays
+       under 0.5 (62.5 ns at the 4 MHz clock), but the row ``detector_fine_delay`` allowed
+       100 ns, so a detector between the two would pass and fold the transfer at zero.
+     - lesser
+     - The row is tightened to 60 ns, with the shift as its reason.
+     - ``detector`` at every corner (row ``detector_fine_delay``, worst 44.6 ns at slow in
+       the CI run of commit 65b7f2f).
+   * - DR-34
+     - The ``model_agreement`` row names -0.5, 0 and +0.5 V, while ``agree`` converted
+       +1.5 mV, -0.6 V and +0.6 V.
+     - lesser
+     - ``agree`` converts +1.5 mV (zero with a clean sign), -0.5 V and +0.5 V. The +-0.6 V
+       conversions were dropped to keep three conversions a corner in CI.
+     - ``agree`` at every corner (row ``model_agreement``).
+   * - DR-35
+     - ``signoff sim ... convert --at x1=0.3`` converted the deck's own inputs, because the
+       deck set x1, x2, x3 and cm_offset after signoff's header, so every ``--at`` of an
+       input was overridden.
+     - lesser
+     - The inputs are defaults that open the deck; the retry script writes them above the
+       header, so a header value wins. ``make convert X="0.1 -0.2 0.3" CORNER=slow``
+       converts inputs of the user's choice.
+     - ``tests/test_tran_retry.py`` (defaults above the header); the ``cm_low`` and
+       ``cm_high`` sweeps of ``make sweeps``, which set ``cm_offset`` by ``--at``.

@@ -70,6 +70,18 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 ## Benches
 
+**CI time of the converter benches.** The CI run of commit 65b7f2f took 78 minutes, most of it in the ratio bench's 43 whole-converter runs. One ratio run at typical (`signoff sim signoff/tidslope.toml ratio --corner typ --samples 0`, integrator and detector extracted, with `rusage` after the run) took 517 s: 31,869 accepted and 7,984 rejected time points over 127 us, 154,882 iterations, and 455 s of the 516 s in loading the devices (factoring 35 s, solving 9 s). So the time goes into evaluating the models, not into the solver. The levers, tried in this order at typical on the same netlist:
+
+| Lever | ngspice time | Time points | err_pct, az_residual_uv |
+|---|---|---|---|
+| none | 517 s | 39,853 | 0.2503, 4.11 |
+| KLU (`.options klu`) | 489 s | 39,832 | 0.2503, 4.10 |
+| supply up from the start, reset after four clocks, start two clocks after the 32 idle clocks, run stopped in the second done clock (88 us instead of 127) | 382 s | 28,565 | 0.2283, 2.35 |
+| both | 367 s | 28,576 | 0.2282, 2.35 |
+| both, reltol 2e-3 and trtol 3 first, as convert already had | 266 s | 21,007 | 0.2299, 2.44 |
+
+The idle clocks are the state machine's own wait (WARMUP = 32), which the decks leave as the product has it, so the start only loses the 10 us supply ramp and the 8 spare clocks; the startup bench still judges the bias after a 10 us ramp. The stop is an ngspice breakpoint on a bench counter of done pulses, so a converter that never finishes still runs to tstop and fails its measurements. The last three rows changed the ratio by 0.02% and the residual by 2 uV, which is the start-up state of the first conversion. The convert deck got the same start, stop and solver: at typical it gave -626, -1 and 625 where it gave -626, 0 and 625 (0 V sits on the step at zero, so either code is right), 0.33 LSB from the line, 70 clocks and 83.7 uA, and at 4 MHz the same 0, -626 and 625 as before (`signoff sim signoff/tidslope.toml convert --corner typ`). Its first setting stopped once on a too-small timestep at 91.6 us, and the retry script finished it at the second. The drift deck stops at its second done too.
+
 **The loop bench copied the integrator.** Its probes must sit at the OTA outputs, inside the integrator, so it carried a copy of the integrator's network that the drawn cells would never replace. The integrator is now wired from three leaves (ota, cmfb and intcap, the capacitor array with its switches), and the loop benches place the same leaves around their probes from one shared fixture.
 
 **The loop bench's operating point at slow.** Gmin stepping failed in the loop bench because the detector sat exactly at its balance point, where its third stage has no defined level (without the detector it converged at once), and source stepping then met singular matrices on the divider's idle ladder nodes, so some operating points came from ngspice's transient fallback. Nodesets at the settled bias and more stepping made it worse, with up to six of the thirteen operating points in the fallback and a different gain (79.9 against 81.4 dB), which showed that a fallback point is not settled. The fix is a source in series with one gate's 1 GOhm dc path, which holds the outputs apart as near a zero crossing and decides the detector, and a 1 TOhm shunt on every node for the idle ladder. With 2 mV all thirteen operating points converged by gmin stepping at typical, slow and fast on the schematic, but with the drawn leaves extracted seven of them still fell back at slow. With 20 mV twelve of the thirteen converge at slow (loop gain 81.8 dB, margin 98.4 degrees, against 80.3 dB and 96.3 degrees read around fallback points). The point left was first taken to be an auto-zero configuration. The ngspice log shows instead that it was the first operating point after vdcx is moved, in the Integrate configuration, and that its fallback answer was not settled (outputs 14 mV apart instead of 20, common mode 180 mV low). That step is now a dc sweep of vdcx in 20 steps, each point starting from the last, and all thirteen operating points converge at typical, slow and fast with the leaves extracted. At slow the gain reads 81.7 dB and the margin 98.3 degrees (81.8 dB and 98.4 degrees around the fallback point), and the output common mode ends 0.65 mV from vcm instead of 12.7 mV.
