@@ -13,8 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONVERSION_SOURCES = ["rtl/tidslope_ctrl.sv", "model/tidslope_model.sv", "tb/tidslope_ctrl_tb.sv"]
 RESET_SOURCES = ["rtl/tidslope_ctrl.sv", "tb/tidslope_ctrl_reset_tb.sv"]
 
-# 32 directed conversions, 3 resets in mid-conversion and 300 random inputs
-EXPECTED_CASES = 335
+# 38 directed conversions (6 with a stuck detector), 3 resets in mid-conversion and 300 random inputs
+EXPECTED_CASES = 341
 # a quarter clock either side of every rising edge over the reset test
 EXPECTED_RESET_SAMPLES = 358
 

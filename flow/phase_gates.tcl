@@ -3,7 +3,8 @@
 # value. A data check from the clock edge into that value times it as a hold, and the multicycle
 # moves the check onto the same edge (OpenSTA warns that the pin is not an endpoint and applies
 # it anyway). The settling side has half a period and is left out.
-proc phase_gate { port } {
+# first cell behind a port with other than one input
+proc driving_gate { port } {
   set net [get_nets $port]
   while { 1 } {
     set driver [get_pins -of_objects $net -filter "direction == output"]
@@ -18,7 +19,7 @@ proc phase_gate { port } {
 
 set gate_pins {}
 foreach port {ph1 ph2} {
-  set cell [phase_gate $port]
+  set cell [driving_gate $port]
   set master [get_property $cell ref_name]
   set clock_pin {}
   set enable_pin {}

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Takes tidslope_ctrl through the stock OpenROAD flow and times the routed design."""
+"""Takes tidslope_ctrl through the stock OpenROAD flow, times the routed design and gives its power."""
 
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -18,6 +19,9 @@ CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+POWER_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+ACTIVITY_SCOPE = "tidslope_activity_tb/dut"
+ACTIVITY_FIGURES = ("code", "ovr", "conversions", "window_ns")
 
 STA_KEYS = (
     "setup_slack_ns",
@@ -26,6 +30,7 @@ STA_KEYS = (
     "max_capacitance_violations",
     "max_fanout_violations",
     "unrouted_nets",
+    "unregistered_steering",
 )
 COUNT_KEYS = STA_KEYS[2:]
 
@@ -81,6 +86,7 @@ def combine_corners(summaries):
         "max_fanout": sum(int(item["max_fanout_violations"]) for item in summaries),
         # the same layout at every corner, so the worst rather than the sum
         "unrouted_nets": max(int(item["unrouted_nets"]) for item in summaries),
+        "unregistered_steering": max(int(item["unregistered_steering"]) for item in summaries),
     }
 
 
@@ -120,6 +126,105 @@ def read_count(text, key, source):
     return int(value)
 
 
+def read_figures(text, names, source):
+    """Numbers printed as 'name = value', each of names exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        if name in found:
+            raise FlowError(f"{source} prints {name} twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise FlowError(f"{source} {name} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise FlowError(f"{source} {name} is not finite: {word!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FlowError(f"{source} prints no " + ", ".join(missing))
+    return found
+
+
+def liberty_voltage(text, source):
+    """The nominal supply of a Liberty library in volts."""
+    values = re.findall(r"^\s*nom_voltage\s*:\s*([^;\s]+)\s*;", text, re.MULTILINE)
+    if len(values) != 1:
+        raise FlowError(f"{source} gives nom_voltage {len(values)} times")
+    try:
+        volts = float(values[0])
+    except ValueError:
+        raise FlowError(f"{source} nom_voltage is not a number: {values[0]!r}") from None
+    if not math.isfinite(volts) or not 0.5 < volts < 5.0:
+        raise FlowError(f"{source} nom_voltage is out of range: {values[0]}")
+    return volts
+
+
+def parse_annotation(text):
+    """Pins annotated from the VCD. Every pin must be, or the power would rest on defaults."""
+    counts = {}
+    unannotated_pins = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if unannotated_pins is not None:
+            unannotated_pins.append(stripped)
+            continue
+        if stripped == "Unannotated pins:":
+            unannotated_pins = []
+            continue
+        fields = stripped.split()
+        if len(fields) != 2 or not fields[1].isdigit():
+            raise FlowError(f"annotation report line unreadable: {line!r}")
+        if fields[0] in counts:
+            raise FlowError(f"annotation report gives {fields[0]} twice")
+        counts[fields[0]] = int(fields[1])
+    if "unannotated" not in counts or unannotated_pins is None:
+        raise FlowError("annotation report has no count of unannotated pins")
+    if counts["unannotated"] != len(unannotated_pins):
+        raise FlowError(f"annotation report counts {counts['unannotated']} unannotated pins "
+                        f"and lists {len(unannotated_pins)}")
+    if counts["unannotated"]:
+        raise FlowError(f"{counts['unannotated']} pins have no activity from the VCD, "
+                        f"such as {unannotated_pins[0]}")
+    if not counts.get("vcd"):
+        raise FlowError("no pin activity came from the VCD")
+    return counts["vcd"]
+
+
+def parse_power_report(text):
+    """Internal, switching, leakage and total power in watts from the Total row of report_power."""
+    if "Power (Watts)" not in text:
+        raise FlowError("power report has no heading in watts")
+    rows = [line.split() for line in text.splitlines() if line.split()[:1] == ["Total"]]
+    if len(rows) != 1:
+        raise FlowError(f"power report has {len(rows)} Total rows")
+    fields = rows[0]
+    if len(fields) != 6 or fields[5] != "100.0%":
+        raise FlowError(f"power report Total row unreadable: {' '.join(fields)!r}")
+    try:
+        values = [float(word) for word in fields[1:5]]
+    except ValueError:
+        raise FlowError(f"power report Total row unreadable: {' '.join(fields)!r}") from None
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise FlowError(f"power report Total row out of range: {' '.join(fields)!r}")
+    internal, switching, leakage, total = values
+    if total <= 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise FlowError(f"power report Total row does not add up: {' '.join(fields)!r}")
+    return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
+
+
+def supply_current(power_w, volts):
+    """Power in uW and the current it draws from the supply in uA."""
+    if not power_w > 0 or not volts > 0:
+        raise FlowError(f"no supply current from {power_w} W at {volts} V")
+    return power_w * 1e6, power_w / volts * 1e6
+
+
 # running the flow
 
 def work_folder():
@@ -157,6 +262,9 @@ def main():
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if not (flow_home / "Makefile").is_file():
         raise FlowError(f"no OpenROAD flow in {flow_home}")
+    for tool in ("openroad", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} not found")
     work = work_folder()
 
     # fresh copy of the design
@@ -164,9 +272,12 @@ def main():
         shutil.rmtree(work)
     (work / "flow").mkdir(parents=True)
     (work / "rtl").mkdir()
-    for name in ("config.mk", "constraint.sdc", "tracks.tcl", "fastroute.tcl", "phase_gates.tcl", "sta.tcl"):
+    (work / "model").mkdir()
+    for name in ("config.mk", "constraint.sdc", "tracks.tcl", "fastroute.tcl", "phase_gates.tcl", "sta.tcl",
+                 "power.tcl", "activity_tb.sv"):
         shutil.copy(ROOT / "flow" / name, work / "flow" / name)
     shutil.copy(ROOT / "rtl" / f"{DESIGN}.sv", work / "rtl" / f"{DESIGN}.sv")
+    shutil.copy(ROOT / "model" / "tidslope_model.sv", work / "model" / "tidslope_model.sv")
 
     # Yosys's abc hangs with TERM unset or dumb and with a long TMPDIR, so both are set here.
     env = dict(os.environ)
@@ -196,6 +307,39 @@ def main():
         summaries.append(parse_sta_summary(read_file(summary), corner))
     timing = combine_corners(summaries)
 
+    # Activity of back-to-back conversions through the routed netlist, in zero-delay Icarus
+    # with the kit's cell models, so glitches are not counted.
+    platform = flow_home / "platforms" / PLATFORM
+    cell_models = platform / "verilog" / "sg13g2_stdcell.v"
+    for path in (cell_models, results / "6_final.v"):
+        if not path.is_file():
+            raise FlowError(f"missing {path}")
+    activity = work / "activity"
+    activity.mkdir()
+    run(["iverilog", "-g2012", "-o", str(activity / "activity.vvp"), str(work / "flow" / "activity_tb.sv"),
+         str(work / "model" / "tidslope_model.sv"), str(results / "6_final.v"), str(cell_models)],
+        activity / "compile.log", activity, env)
+    run(["vvp", "-n", str(activity / "activity.vvp")], activity / "activity.log", activity, env)
+    activity_log = read_file(activity / "activity.log")
+    if re.search(r"^\s*(error|VVP error)", activity_log, re.MULTILINE | re.IGNORECASE):
+        raise FlowError(f"gate-level run failed, log in {activity / 'activity.log'}")
+    window = read_figures(activity_log, ACTIVITY_FIGURES, "activity.log")
+    if window["conversions"] < 1 or window["window_ns"] <= 0 or window["ovr"] != 0:
+        raise FlowError(f"gate-level run gives no usable window: {window}")
+
+    # power at the typical corner with that activity
+    power_liberty = platform / "lib" / POWER_LIBERTY
+    volts = liberty_voltage(read_file(power_liberty), POWER_LIBERTY)
+    power_env = dict(env, FLOW_RESULTS=str(results), FLOW_SDC=str(work / "flow" / "constraint.sdc"),
+                     FLOW_LIBERTY=str(power_liberty), FLOW_VCD=str(activity / "activity.vcd"),
+                     FLOW_SCOPE=ACTIVITY_SCOPE, FLOW_ANNOTATION=str(work / "power_annotation.rpt"),
+                     FLOW_POWER=str(work / "power.rpt"))
+    run(["openroad", "-exit", "-no_init", "-threads", "1", str(work / "flow" / "power.tcl")],
+        work / "power.log", work, power_env)
+    annotated = parse_annotation(read_file(work / "power_annotation.rpt"))
+    power = parse_power_report(read_file(work / "power.rpt"))
+    power_uw, idd_ua = supply_current(power["total"], volts)
+
     # The router's report and its own count should agree, and the larger one is kept.
     route_metrics = read_file(logs / "5_2_route.json")
     drc = max(count_drc_report(read_file(reports / "5_route_drc.rpt")),
@@ -209,6 +353,7 @@ def main():
         "drc": drc,
         "antenna_nets": antenna,
         "unrouted_nets": timing["unrouted_nets"],
+        "unregistered_steering": timing["unregistered_steering"],
         "max_slew": timing["max_slew"],
         "max_capacitance": timing["max_capacitance"],
         "max_fanout": timing["max_fanout"],
@@ -225,6 +370,13 @@ def main():
     print(f"unrouted_nets = {timing['unrouted_nets']}")
     print(f"cells = {cells}")
     print(f"core_area_um2 = {core_area:.1f}")
+
+    print(f"power at {POWER_LIBERTY} ({volts:g} V) from {int(window['conversions'])} conversions at "
+          f"2 MHz with code {int(window['code'])} ({window['window_ns'] / 1000:.1f} us, "
+          f"{annotated} pins from the VCD): internal {power['internal'] * 1e6:.3f} uW, "
+          f"switching {power['switching'] * 1e6:.3f} uW, leakage {power['leakage'] * 1e6:.4f} uW")
+    print(f"logic_power_uw = {power_uw:.3f}")
+    print(f"logic_idd_ua = {idd_ua:.3f}")
     return 0
 
 

@@ -27,6 +27,19 @@ report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout}
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout}
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# The steering lines must come straight from their flip-flops, through buffers or inverters
+# at most. A gate there could glitch the reference into the summing node, and no timing check
+# would show it.
+set unregistered 0
+foreach port {rp rn rz tp tn tz} {
+  set cell [driving_gate $port]
+  set master [get_property $cell ref_name]
+  puts "$port from [get_full_name $cell] ($master)"
+  if { ![regexp {^sg13g2_s?df} $master] } {
+    incr unregistered
+  }
+}
+
 # Signal nets with two or more pins and no wire are unrouted.
 set unrouted 0
 foreach net [[ord::get_db_block] getNets] {
@@ -48,5 +61,6 @@ puts $summary "max_slew_violations [sta::max_slew_violation_count]"
 puts $summary "max_capacitance_violations [sta::max_capacitance_violation_count]"
 puts $summary "max_fanout_violations [sta::max_fanout_violation_count]"
 puts $summary "unrouted_nets $unrouted"
+puts $summary "unregistered_steering $unregistered"
 close $summary
 exit 0

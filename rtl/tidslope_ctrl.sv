@@ -1,9 +1,9 @@
 // tidslope conversion state machine.
 // A conversion auto-zeroes the integrator for two clocks, integrates the input for 32,
 // then ramps down with the coarse reference until the detector flips and back up with the
-// fine reference until it flips back, giving the magnitude 32 Nc - Nf. One flip-flop samples
-// the detector and the reference steering decodes from it in the same clock, so each ramp
-// stops at the first edge that sees the flip; the state and counters follow a clock later.
+// fine reference until it flips back, giving the magnitude 32 Nc - Nf. Each steering line
+// is a flip-flop loaded with the ramp decode of the next state, detector sample included, so
+// a ramp stops at the first edge that sees the flip and the state follows a clock later.
 
 `timescale 1ns / 1ps
 
@@ -53,32 +53,30 @@ module tidslope_ctrl #(
     logic [5:0] count;
     logic       ready;
     logic       zff;
-    logic       sign;
-    logic       first;
-    logic [5:0] coarse_count;
-    logic [5:0] fine_count;
+    logic       sign, sign_next;
+    logic       first, first_next;
+    logic [5:0] coarse_count, coarse_count_next;
+    logic [5:0] fine_count, fine_count_next;
     logic       az_config;
     logic       az_early_open;
     logic       toggle;
 
-    // steering from the detector flip-flop
-    logic sign_now;
-    logic crossed;
-    logic coarse_on;
-    logic fine_on;
+    // ramp decode, as {coarse on, fine on}
+    function automatic logic [1:0] decode(input state_t phase, input logic detector, input logic ramp_sign,
+                                          input logic [5:0] coarse_clocks, input logic [5:0] fine_clocks);
+        logic flipped, coarse, fine;
+        flipped = (detector != ramp_sign);
+        coarse = (phase == COARSE) && !flipped && (coarse_clocks < COARSE_MAX);
+        fine = ((phase == COARSE) || (phase == FINE)) && flipped && (fine_clocks < FINE_MAX);
+        return {coarse, fine};
+    endfunction
+
+    logic sign_now, crossed, coarse_on, fine_on;
+    logic sign_now_next, coarse_on_next, fine_on_next;
 
     assign sign_now = first ? zff : sign;
     assign crossed = (zff != sign_now);
-    assign coarse_on = (state == COARSE) && !crossed && (coarse_count < COARSE_MAX);
-    assign fine_on = ((state == COARSE) || (state == FINE)) && crossed && (fine_count < FINE_MAX);
-
-    // A positive sign means v(outp) > v(outn): the coarse ramp goes "n", the fine ramp "p".
-    assign rp = coarse_on && !sign_now;
-    assign rn = coarse_on && sign_now;
-    assign rz = !coarse_on;
-    assign tp = (coarse_on && !sign_now) || (fine_on && sign_now);
-    assign tn = (coarse_on && sign_now) || (fine_on && !sign_now);
-    assign tz = !(coarse_on || fine_on);
+    assign {coarse_on, fine_on} = decode(state, zff, sign_now, coarse_count, fine_count);
 
     // next state
     always_comb begin
@@ -99,6 +97,41 @@ module tidslope_ctrl #(
         endcase
     end
 
+    // The counters and the sign follow the steering flip-flops, which hold the decode of the
+    // present registers, so the code counts the charge that was steered even after a split
+    // detector sample (below).
+    always_comb begin
+        first_next = first;
+        sign_next = sign;
+        coarse_count_next = coarse_count;
+        fine_count_next = fine_count;
+        if (state == COARSE) begin
+            first_next = 1'b0;
+            if (first)
+                sign_next = rn;
+        end
+        if (!rz)
+            coarse_count_next = coarse_count + 6'd1;
+        if (rz && !tz)
+            fine_count_next = fine_count + 6'd1;
+        if (state == INTEGRATE && state_next == COARSE) begin
+            first_next = 1'b1;
+            coarse_count_next = '0;
+            fine_count_next = '0;
+        end
+    end
+
+    // The detector reaches the steering flip-flops through this decode as well as zff. If it
+    // flips inside the spread of those paths at an edge, or a sample goes metastable, the
+    // flip-flops can disagree for that one clock. If only zff disagrees, the state or the ramp
+    // ends a clock later and the code still counts the steered charge, so it moves by at most
+    // the one fine count of a tie at the edge. If the steering lines disagree among themselves,
+    // a current runs both ways or nowhere for that clock, which can move that conversion's
+    // code by up to one coarse clock (32 LSB). The next edge loads every line from a settled
+    // sample.
+    assign sign_now_next = first_next ? zcd : sign_next;
+    assign {coarse_on_next, fine_on_next} = decode(state_next, zcd, sign_now_next, coarse_count_next, fine_count_next);
+
     // result of the ramps
     logic signed [12:0] magnitude;
     logic signed [12:0] signed_code;
@@ -106,7 +139,8 @@ module tidslope_ctrl #(
     logic [10:0]        code_next;
 
     assign magnitude = $signed({2'b00, coarse_count, 5'b00000}) - $signed({7'b0000000, fine_count});
-    assign over_range = (state == COARSE) || (magnitude > 13'sd1023);
+    // no flip by the 33rd coarse edge, no flip back by the 36th fine edge, or too large
+    assign over_range = (state == COARSE) || ((state == FINE) && crossed) || (magnitude > 13'sd1023);
 
     always_comb begin
         if (sign)
@@ -139,6 +173,12 @@ module tidslope_ctrl #(
             azs <= 1'b1;
             az_config <= 1'b1;
             integ <= 1'b0;
+            rp <= 1'b0;
+            rn <= 1'b0;
+            rz <= 1'b1;
+            tp <= 1'b0;
+            tn <= 1'b0;
+            tz <= 1'b1;
         end else begin
             zff <= zcd;
             state <= state_next;
@@ -152,22 +192,18 @@ module tidslope_ctrl #(
             if (state == IDLE && count == 6'(WARMUP - 1))
                 ready <= 1'b1;
 
-            if (state == INTEGRATE && state_next == COARSE) begin
-                first <= 1'b1;
-                coarse_count <= '0;
-                fine_count <= '0;
-            end
+            first <= first_next;
+            sign <= sign_next;
+            coarse_count <= coarse_count_next;
+            fine_count <= fine_count_next;
 
-            if (state == COARSE) begin
-                first <= 1'b0;
-                if (first)
-                    sign <= zff;
-                if (coarse_on)
-                    coarse_count <= coarse_count + 6'd1;
-            end
-
-            if (fine_on)
-                fine_count <= fine_count + 6'd1;
+            // A positive sign means v(outp) > v(outn): the coarse ramp goes "n", the fine ramp "p".
+            rp <= coarse_on_next && !sign_now_next;
+            rn <= coarse_on_next && sign_now_next;
+            rz <= !coarse_on_next;
+            tp <= (coarse_on_next && !sign_now_next) || (fine_on_next && sign_now_next);
+            tn <= (coarse_on_next && sign_now_next) || (fine_on_next && !sign_now_next);
+            tz <= !(coarse_on_next || fine_on_next);
 
             if (state_next == DONE) begin
                 code <= code_next;

@@ -32,6 +32,7 @@ module tidslope_ctrl_tb;
     logic start = 1'b0;
     real vin = 0.0;
     logic zcd;
+    logic model_zcd;
     logic clr, azs, azg, integ, ph1, ph2, rp, rn, rz, tp, tn, tz;
     logic [10:0] code;
     logic done, ovr;
@@ -58,8 +59,15 @@ module tidslope_ctrl_tb;
         .OFFSET(0.0)
     ) model (
         .clr, .azs, .azg, .integ, .rp, .rn, .rz, .tp, .tn, .tz,
-        .vin, .zcd
+        .vin, .zcd(model_zcd)
     );
+
+    // A stuck detector is the model's output held at one level.
+    typedef enum {FREE, STUCK_AFTER_FLIP, STUCK_LOW, STUCK_HIGH} detector_t;
+    logic stuck = 1'b0;
+    logic stuck_level = 1'b0;
+
+    assign zcd = stuck ? stuck_level : model_zcd;
 
     int failures = 0;
     int cases = 0;
@@ -86,11 +94,11 @@ module tidslope_ctrl_tb;
             distance_to_edge = 1.0 - distance_to_edge;
     endfunction
 
-    task automatic predict(input real x, output int expected_code, output bit expected_ovr,
-                           output int expected_clocks, output real margin);
+    task automatic predict(input real x, input detector_t detector, output int expected_code,
+                           output bit expected_ovr, output int expected_clocks, output real margin);
         real k, v, u, flip, overshoot, t_edge;
         int coarse, fine, magnitude;
-        bit positive, coarse_over;
+        bit positive, coarse_over, fine_over;
 
         k = GAIN * SLOPE / OTA_GAIN;
 
@@ -106,24 +114,36 @@ module tidslope_ctrl_tb;
         if (32.0 * distance_to_edge(flip) < margin)
             margin = 32.0 * distance_to_edge(flip);
         coarse_over = coarse > 33;
+        fine_over = 1'b0;
+
+        // A detector stuck from the start gives its level as the sign and never flips.
+        if (detector == STUCK_LOW || detector == STUCK_HIGH) begin
+            positive = (detector == STUCK_HIGH);
+            coarse_over = 1'b1;
+        end
 
         // fine ramp back from the overshoot at the coarse stop edge
         if (coarse_over) begin
             coarse = 33;
             fine = 0;
+        end else if (detector == STUCK_AFTER_FLIP) begin
+            fine = 36;
+            fine_over = 1'b1;
         end else begin
             t_edge = coarse * PERIOD;
             overshoot = SLOPE / k - (u + SLOPE / k) * $exp(-k * t_edge);
             flip = time_to_zero(overshoot, RATIO * SLOPE, k) + TD_FINE;
             fine = $rtoi($floor(flip / PERIOD)) + 1;
-            if (fine > 36)
+            if (fine > 36) begin
                 fine = 36;
+                fine_over = 1'b1;
+            end
             if (distance_to_edge(flip) < margin)
                 margin = distance_to_edge(flip);
         end
 
         magnitude = 32 * coarse - fine;
-        expected_ovr = coarse_over || (magnitude > 1023);
+        expected_ovr = coarse_over || fine_over || (magnitude > 1023);
         if (positive)
             expected_code = expected_ovr ? 1023 : magnitude;
         else if (expected_ovr)
@@ -142,13 +162,16 @@ module tidslope_ctrl_tb;
     string pending_label[0:DEPTH-1];
     real pending_x[0:DEPTH-1];
     int pending_start[0:DEPTH-1];
+    detector_t pending_detector[0:DEPTH-1];
     int head = 0;
     int tail = 0;
 
-    task automatic expect_conversion(input string label, input real x, input int start_edge);
+    task automatic expect_conversion(input string label, input real x, input int start_edge,
+                                     input detector_t detector = FREE);
         pending_label[tail % DEPTH] = label;
         pending_x[tail % DEPTH] = x;
         pending_start[tail % DEPTH] = start_edge;
+        pending_detector[tail % DEPTH] = detector;
         tail = tail + 1;
     endtask
 
@@ -165,6 +188,7 @@ module tidslope_ctrl_tb;
         bit expected_ovr;
         real margin, x;
         string label;
+        detector_t detector;
 
         if (head == tail) begin
             failures = failures + 1;
@@ -175,10 +199,11 @@ module tidslope_ctrl_tb;
         label = pending_label[head % DEPTH];
         x = pending_x[head % DEPTH];
         clocks = pulse_edge - pending_start[head % DEPTH];
+        detector = pending_detector[head % DEPTH];
         head = head + 1;
         cases = cases + 1;
 
-        predict(x, expected_code, expected_ovr, expected_clocks, margin);
+        predict(x, detector, expected_code, expected_ovr, expected_clocks, margin);
         got = $signed(pulse_code);
         if (got != expected_code || pulse_ovr !== expected_ovr || clocks != expected_clocks
                 || clocks > LONGEST || pulse_width != 1) begin
@@ -351,6 +376,40 @@ module tidslope_ctrl_tb;
         idle(3);
     endtask
 
+    // The detector held at its level from the start edge, so neither ramp sees a flip
+    task automatic stuck_from_start(input string label, input real x, input logic level);
+        stuck_level = level;
+        stuck = 1'b1;
+        vin = x * LSB;
+        start = 1'b1;
+        if (level)
+            expect_conversion(label, x, cycle + 1, STUCK_HIGH);
+        else
+            expect_conversion(label, x, cycle + 1, STUCK_LOW);
+        settle();
+        start = 1'b0;
+        wait_done();
+        stuck = 1'b0;
+        idle(3);
+    endtask
+
+    // The detector held at the level it flips to in the coarse ramp, so the fine ramp runs out
+    task automatic stuck_after_flip(input string label, input real x);
+        vin = x * LSB;
+        start = 1'b1;
+        expect_conversion(label, x, cycle + 1, STUCK_AFTER_FLIP);
+        settle();
+        start = 1'b0;
+        wait (integ === 1'b1);
+        wait (integ === 1'b0);
+        @(model_zcd);
+        stuck_level = model_zcd;
+        stuck = 1'b1;
+        wait_done();
+        stuck = 1'b0;
+        idle(3);
+    endtask
+
     function automatic real uniform();
         uniform = real'($unsigned($random(seed))) / 4294967296.0;
     endfunction
@@ -393,6 +452,13 @@ module tidslope_ctrl_tb;
         reset_in_coarse();
         reset_in_fine();
 
+        stuck_after_flip("stuck after the coarse flip", 500.5);
+        stuck_after_flip("stuck after the coarse flip", -500.5);
+        stuck_after_flip("stuck after the coarse flip", 3.5);
+        stuck_after_flip("stuck after the coarse flip", -3.5);
+        stuck_from_start("stuck low from the start", 300.5, 1'b0);
+        stuck_from_start("stuck high from the start", -300.5, 1'b1);
+
         // Random inputs over the whole range and beyond, drawn at least TIE_MARGIN LSB away
         // from any input whose detector flip falls on a clock edge.
         drawn = 0;
@@ -400,7 +466,7 @@ module tidslope_ctrl_tb;
             for (int i = 0; i < RANDOM_RUN; i++) begin
                 do begin
                     x = RANDOM_SPAN * (2.0 * uniform() - 1.0);
-                    predict(x, expected_code, expected_ovr, expected_clocks, margin);
+                    predict(x, FREE, expected_code, expected_ovr, expected_clocks, margin);
                 end while (margin < TIE_MARGIN);
                 random_run[i] = x;
             end

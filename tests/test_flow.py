@@ -10,14 +10,15 @@ flow_run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow_run)
 
 
-def summary(corner, setup, hold, slew=0, capacitance=0, fanout=0, unrouted=0):
+def summary(corner, setup, hold, slew=0, capacitance=0, fanout=0, unrouted=0, unregistered=0):
     return (f"corner {corner}\n"
             f"setup_slack_ns {setup}\n"
             f"hold_slack_ns {hold}\n"
             f"max_slew_violations {slew}\n"
             f"max_capacitance_violations {capacitance}\n"
             f"max_fanout_violations {fanout}\n"
-            f"unrouted_nets {unrouted}\n")
+            f"unrouted_nets {unrouted}\n"
+            f"unregistered_steering {unregistered}\n")
 
 
 DRC_REPORT = """violation type: Short
@@ -98,12 +99,18 @@ class Corners(unittest.TestCase):
         self.assertAlmostEqual(timing["hold_slack_ns"], -0.03)
 
     def test_limit_violations_added_over_corners(self):
-        timing = self.combine(summary("slow", "1", "1", slew=3, capacitance=1, unrouted=2),
-                              summary("fast", "1", "1", slew=1, fanout=4, unrouted=2))
+        timing = self.combine(summary("slow", "1", "1", slew=3, capacitance=1, unrouted=2, unregistered=1),
+                              summary("fast", "1", "1", slew=1, fanout=4, unrouted=2, unregistered=1))
         self.assertEqual(timing["max_slew"], 4)
         self.assertEqual(timing["max_capacitance"], 1)
         self.assertEqual(timing["max_fanout"], 4)
         self.assertEqual(timing["unrouted_nets"], 2)
+        self.assertEqual(timing["unregistered_steering"], 1)
+
+    def test_summary_without_steering_check_fails(self):
+        text = summary("slow", "1.0", "0.2").replace("unregistered_steering 0\n", "")
+        with self.assertRaises(flow_run.FlowError):
+            flow_run.parse_sta_summary(text, "slow")
 
     def test_no_corner_fails(self):
         with self.assertRaises(flow_run.FlowError):
@@ -148,6 +155,101 @@ class RouteReports(unittest.TestCase):
                                  "detailedroute__route__drc_errors", "route")
         with self.assertRaises(flow_run.FlowError):
             flow_run.read_metric('{"detailedroute__route__drc_errors": 0', "detailedroute__route__drc_errors", "route")
+
+
+POWER_REPORT = """Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           5.993279e-06 1.115079e-07 2.582052e-08 6.130608e-06  73.8%
+Combinational        1.885952e-07 1.700409e-07 3.840205e-08 3.970381e-07   4.8%
+Clock                7.947464e-07 9.800598e-07 4.214006e-09 1.779020e-06  21.4%
+Macro                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+------------------------------------------------------------------------
+Total                6.976622e-06 1.261609e-06 6.843654e-08 8.306667e-06 100.0%
+                            84.0%        15.2%         0.8%
+"""
+
+ANNOTATION_REPORT = """vcd          1142
+unannotated     0
+Unannotated pins:
+"""
+
+ACTIVITY_LOG = """VCD info: dumpfile activity.vcd opened for output.
+code = 639
+ovr = 0
+conversions = 10
+window_ns = 450000.0
+flow/activity_tb.sv:62: $finish called at 512750000 (1ps)
+"""
+
+
+class Power(unittest.TestCase):
+
+    def test_known_report(self):
+        power = flow_run.parse_power_report(POWER_REPORT)
+        self.assertAlmostEqual(power["total"], 8.306667e-06)
+        self.assertAlmostEqual(power["leakage"], 6.843654e-08)
+
+    def test_known_current(self):
+        power_uw, idd_ua = flow_run.supply_current(8.306667e-06, 1.2)
+        self.assertAlmostEqual(power_uw, 8.306667)
+        self.assertAlmostEqual(idd_ua, 6.922222, places=5)
+
+    def test_no_current_from_nothing(self):
+        for power_w, volts in ((0.0, 1.2), (8e-6, 0.0), (float("nan"), 1.2)):
+            with self.assertRaises(flow_run.FlowError):
+                flow_run.supply_current(power_w, volts)
+
+    def test_empty_report_fails(self):
+        with self.assertRaises(flow_run.FlowError):
+            flow_run.parse_power_report("")
+
+    def test_report_without_total_fails(self):
+        text = "\n".join(line for line in POWER_REPORT.splitlines() if not line.startswith("Total"))
+        with self.assertRaises(flow_run.FlowError):
+            flow_run.parse_power_report(text)
+
+    def test_garbled_total_fails(self):
+        for old, new in (("8.306667e-06", "8.3e-06uW"), ("8.306667e-06", "-nan"), ("8.306667e-06", "9.306667e-06"),
+                         (" 100.0%", ""), ("(Watts)", "(mW)")):
+            with self.assertRaises(flow_run.FlowError, msg=new):
+                flow_run.parse_power_report(POWER_REPORT.replace(old, new))
+
+    def test_known_annotation(self):
+        self.assertEqual(flow_run.parse_annotation(ANNOTATION_REPORT), 1142)
+
+    def test_unannotated_pins_fail(self):
+        text = "unannotated  1142\nUnannotated pins:\n azg\n azs\n"
+        with self.assertRaises(flow_run.FlowError):
+            flow_run.parse_annotation(text)
+        text = "vcd 1140\nunannotated 2\nUnannotated pins:\n azg\n azs\n"
+        with self.assertRaises(flow_run.FlowError):
+            flow_run.parse_annotation(text)
+
+    def test_garbled_annotation_fails(self):
+        for text in ("", "vcd 1142\n", ANNOTATION_REPORT.replace("1142", "many"),
+                     "Error: no such scope\n" + ANNOTATION_REPORT):
+            with self.assertRaises(flow_run.FlowError, msg=text):
+                flow_run.parse_annotation(text)
+
+    def test_liberty_voltage(self):
+        text = "library (x) {\n  nom_temperature : 25;\n  nom_voltage : 1.2;\n}\n"
+        self.assertAlmostEqual(flow_run.liberty_voltage(text, "typ"), 1.2)
+        for bad in ("", text.replace("1.2;", "1.2V;"), text + "  nom_voltage : 1.5;\n"):
+            with self.assertRaises(flow_run.FlowError):
+                flow_run.liberty_voltage(bad, "typ")
+
+    def test_known_activity_log(self):
+        window = flow_run.read_figures(ACTIVITY_LOG, flow_run.ACTIVITY_FIGURES, "activity")
+        self.assertEqual(window["conversions"], 10)
+        self.assertAlmostEqual(window["window_ns"], 450000.0)
+
+    def test_incomplete_activity_log_fails(self):
+        for old, new in (("window_ns = 450000.0\n", ""), ("conversions = 10", "conversions = ten"),
+                         ("ovr = 0\n", "ovr = 0\novr = 1\n")):
+            with self.assertRaises(flow_run.FlowError, msg=new):
+                flow_run.read_figures(ACTIVITY_LOG.replace(old, new), flow_run.ACTIVITY_FIGURES, "activity")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import logic  # noqa: E402
 
 CONVERSION_LOG = """fail: random, 12.3000 LSB (0.009609 V): code 11 ovr 0 in 70 clocks, done 1 clocks high; expected code 12 ovr 0 in 70 clocks
 failures = 3
-cases = 335
+cases = 341
 tb/tidslope_ctrl_tb.sv:416: $finish called at 12256501000 (1ps)
 """
 
@@ -48,32 +48,32 @@ sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 
 class Figures(unittest.TestCase):
     def test_counts_in_their_own_names(self):
-        self.assertEqual(logic.figures(CONVERSION_LOG, ["failures", "cases"]), {"failures": 3, "cases": 335})
+        self.assertEqual(logic.figures(CONVERSION_LOG, ["failures", "cases"]), {"failures": 3, "cases": 341})
         self.assertEqual(logic.figures(RESET_LOG, ["unknown_outputs", "reset_samples"]),
                          {"unknown_outputs": 7, "reset_samples": 358})
 
     def test_missing_line_fails(self):
         with self.assertRaises(logic.BenchError):
-            logic.figures("cases = 335\n", ["failures", "cases"])
+            logic.figures("cases = 341\n", ["failures", "cases"])
 
     def test_garbled_value_fails(self):
         for value in ("3x", "-1", "", "nan", "2.5"):
             with self.assertRaises(logic.BenchError, msg=value):
-                logic.figures(f"failures = {value}\ncases = 335\n", ["failures", "cases"])
+                logic.figures(f"failures = {value}\ncases = 341\n", ["failures", "cases"])
 
     def test_line_printed_twice_fails(self):
         with self.assertRaises(logic.BenchError):
-            logic.figures("failures = 0\nfailures = 4\ncases = 335\n", ["failures", "cases"])
+            logic.figures("failures = 0\nfailures = 4\ncases = 341\n", ["failures", "cases"])
 
 
 class Judge(unittest.TestCase):
     def test_complete_logs(self):
         result = logic.judge(CONVERSION_LOG, RESET_LOG)
-        self.assertEqual((result["failures"], result["cases"], result["unknown_outputs"]), (3, 335, 7))
+        self.assertEqual((result["failures"], result["cases"], result["unknown_outputs"]), (3, 341, 7))
 
     def test_fewer_cases_fail(self):
         with self.assertRaises(logic.BenchError):
-            logic.judge(CONVERSION_LOG.replace("cases = 335", "cases = 334"), RESET_LOG)
+            logic.judge(CONVERSION_LOG.replace("cases = 341", "cases = 340"), RESET_LOG)
 
     def test_short_reset_test_fails(self):
         with self.assertRaises(logic.BenchError):
@@ -97,7 +97,7 @@ class Command(unittest.TestCase):
         self.run_folder = os.path.join(self.folder, "run")
         os.mkdir(self.run_folder)
         self.env = dict(os.environ, PATH=bin_folder + os.pathsep + os.environ["PATH"],
-                        SIGNOFF_DIR=self.run_folder, FAKE_LOG="failures = 2|cases = 340|")
+                        SIGNOFF_DIR=self.run_folder, FAKE_LOG="failures = 2|cases = 342|")
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -112,7 +112,7 @@ class Command(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("failures = 2\n", result.stdout)
         self.assertIn("unknown_outputs = 0\n", result.stdout)
-        self.assertIn("cases = 340\n", result.stdout)
+        self.assertIn("cases = 342\n", result.stdout)
 
     def test_compile_error_fails(self):
         self.assertNotEqual(self.run_bench(FAKE_COMPILE="fail").returncode, 0)
@@ -121,16 +121,16 @@ class Command(unittest.TestCase):
         self.assertNotEqual(self.run_bench(FAKE_EXIT="1").returncode, 0)
 
     def test_simulator_error_line_fails(self):
-        log = "VVP error: out of memory|failures = 0|cases = 340|"
+        log = "VVP error: out of memory|failures = 0|cases = 342|"
         self.assertNotEqual(self.run_bench(FAKE_LOG=log).returncode, 0)
 
     def test_missing_figure_fails(self):
-        result = self.run_bench(FAKE_LOG="cases = 340|")
+        result = self.run_bench(FAKE_LOG="cases = 342|")
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("failures =", result.stdout)
 
     def test_garbled_figure_fails(self):
-        self.assertNotEqual(self.run_bench(FAKE_LOG="failures = many|cases = 340|").returncode, 0)
+        self.assertNotEqual(self.run_bench(FAKE_LOG="failures = many|cases = 342|").returncode, 0)
 
 
 if __name__ == "__main__":
