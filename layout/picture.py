@@ -2,7 +2,6 @@
 # Run with klayout -zz -rd out=PNG -rd cells="a.gds b.gds" -rd width=PIXELS -r layout/picture.py
 
 import os
-import sys
 
 import pya
 
@@ -14,14 +13,14 @@ GAP = 10.0  # um between leaves
 def main():
     files = cells.split()  # noqa: F821 (set by -rd)
     if not files:
-        sys.exit("picture: no layouts given")
+        raise RuntimeError("picture: no layouts given")
     sheet = pya.Layout()
     sheet.dbu = 0.001
     top = sheet.create_cell("sheet")
     x = 0
     for path in files:
         if not os.path.exists(path):
-            sys.exit("picture: %s is missing" % path)
+            raise RuntimeError("picture: %s is missing" % path)
         leaf = pya.Layout()
         leaf.read(path)
         source = leaf.top_cell()

@@ -2,7 +2,6 @@
 # Run the block scripts through `klayout -zz -r`, with KLAYOUT_PATH at the kit's klayout folder.
 
 import os
-import sys
 
 import pya
 
@@ -73,7 +72,7 @@ class Block:
         self.top = self.layout.create_cell(name)
         self.library = pya.Library.library_by_name("SG13_dev")
         if self.library is None:
-            sys.exit("sg13: the SG13_dev PCell library is not loaded (KLAYOUT_PATH)")
+            raise RuntimeError("sg13: the SG13_dev PCell library is not loaded (KLAYOUT_PATH)")
         self._variants = {}
 
     def layer(self, name):
@@ -88,7 +87,7 @@ class Block:
             values = {k: v if isinstance(v, int) else str(v) for k, v in params.items()}
             cell = self.layout.create_cell(kind, "SG13_dev", values)
             if cell is None:
-                sys.exit("sg13: no PCell %s with %s" % (kind, params))
+                raise RuntimeError("sg13: no PCell %s with %s" % (kind, params))
             self._variants[key] = cell
         cell = self._variants[key]
         trans = pya.Trans(rotation, mirror, um(x), um(y))
@@ -116,7 +115,7 @@ class Block:
         half = width / 2
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
             if xa != xb and ya != yb:
-                sys.exit("sg13: wire segment (%g,%g)-(%g,%g) is not Manhattan" % (xa, ya, xb, yb))
+                raise RuntimeError("sg13: wire segment (%g,%g)-(%g,%g) is not Manhattan" % (xa, ya, xb, yb))
             self.rect(layer_name, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
     def via(self, bottom, top, x, y, columns=1, rows=1):

@@ -39,7 +39,7 @@ def mos(kind, left, w, l, ng, gate, strips, side):
     metal = block.shapes_of(instance, "Metal1")
     fingers = block.shapes_of(instance, "GatPoly")
     if len(metal) != ng + 1 or len(strips) != ng + 1:
-        sys.exit("zcd: %s %gu/%gu has %d strips" % (kind, w, l, len(metal)))
+        raise RuntimeError("zcd: %s %gu/%gu has %d strips" % (kind, w, l, len(metal)))
 
     # source and drain strips
     for strip, net in zip(metal, strips):
@@ -282,7 +282,7 @@ segments.append(("vdd", strap, VDD_BUS[0], top_y))
 for index, (net, x, low, high) in enumerate(segments):
     for other, x_other, low_other, high_other in segments[index + 1:]:
         if net != other and abs(x - x_other) < RISER_PITCH and low < high_other + 0.3 and low_other < high + 0.3:
-            sys.exit("zcd: risers of %s and %s meet at x = %.2f" % (net, other, x))
+            raise RuntimeError("zcd: risers of %s and %s meet at x = %.2f" % (net, other, x))
 
 # ports
 for net, x in EDGE.items():
