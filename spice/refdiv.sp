@@ -191,8 +191,20 @@ xmsi6pp sump tnb sie6 vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.
 xmsi6zn vcm tz sie6 vss sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 xmsi6zp vcm tzb sie6 vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 
-* wire loads
-xw1 sump vss cparasitic c=20f
-xw2 sumn vss cparasitic c=20f
-xw3 vcm vss cparasitic c=20f
+* dummies of the drawn layout, every terminal on its rail
+* 1.2u/156u: end units of the ladder row, so that every live unit has neighbours
+xrdum1 vss vss vss rhigh w=1.2u l=156u
+xrdum2 vss vss vss rhigh w=1.2u l=156u
+* 4u/8u: ends of the nmos mirror group
+xmndum1 vss vss vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmndum2 vss vss vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4u/1u: ends of the nmos cascode group
+xmncdum1 vss vss vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmncdum2 vss vss vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4u/4u: ends of the pmos mirror group
+xmpdum1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpdum2 vdd vdd vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4u/1u: ends of the pmos cascode group
+xmpcdum1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpcdum2 vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends refdiv
