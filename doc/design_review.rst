@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan, and then fixed. A second review of the fixed plan added the
 cases DR-18 to DR-21, and the review of the first cut with its layout added DR-22
 to DR-27. DR-28 and DR-29 are serious cases met later, the second one found by the
-model's block runs. Each row gives the failing case, the fix that the design carries
-and the test or run that covers it. Where that test belongs to later work, the row says
+model's block runs. DR-30 to DR-35 come from a review of the built converter. Each row
+gives the failing case, the fix that the design carries and the test or run that covers it. Where that test belongs to later work, the row says
 so and the pending list in ``signoff/pending`` holds it.
 
 .. list-table::
@@ -113,7 +113,8 @@ so and the pending list in ``signoff/pending`` holds it.
    * - DR-13
      - A registered steering output stops the coarse ramp a clock late.
      - lesser
-     - One flip-flop samples the detector and the steering decodes from it in the same clock.
+     - The steering flip-flops load the decode of the next state, detector sample included,
+       so a ramp still stops at the first edge that sees the flip (see DR-32).
      - ``convert`` codes; the logic bench, whose expected codes stop each ramp at the
        first rising edge after the detector flips (row ``logic_bench``; its planted
        fault, the fine ramp stopped on the wrong detector level, must fail it).
@@ -228,6 +229,16 @@ so and the pending list in ``signoff/pending`` holds it.
      - The gate track lies between the sum and mid tracks, which hold still (0.29 fF).
      - ``model`` at slow and fast (row ``model_inl``), whose block runs read the
        integrator's droop at rest; ``agree`` at every corner.
+   * - DR-30
+     - A fine ramp that reaches its 36-clock limit without the detector flipping back (a
+       stuck detector, a large ratio error) ends with 32 Nc - 36 and ovr low, a wrong code
+       with no flag.
+     - lesser
+     - ovr is also set when the fine ramp ends without the flip back, and the code is
+       clamped as for over-range, so ovr means that the conversion has no usable measurement.
+     - The logic bench's stuck-detector cases: held after the coarse flip at +-500.5 and
+       +-3.5 LSB, held low and held high from the start, each expecting ovr with the
+       clamped code (row ``logic_bench``).
    * - DR-31
      - ``NEG_SHIFT`` = 1 keeps the step at zero under half an LSB only while 2 td_f/T stays
        under 0.5 (62.5 ns at the 4 MHz clock), but the row ``detector_fine_delay`` allowed
@@ -236,6 +247,32 @@ so and the pending list in ``signoff/pending`` holds it.
      - The row is tightened to 60 ns, with the shift as its reason.
      - ``detector`` at every corner (row ``detector_fine_delay``, worst 44.6 ns at slow in
        the CI run of commit 65b7f2f).
+   * - DR-32
+     - The steering lines were decoded from several flip-flops, so at the first coarse edge,
+       where the sign source changes while the detector flip-flop updates, a glitch can steer
+       the wrong polarity into the summing node for a moment. d_cosim and static timing
+       can't show it.
+     - lesser
+     - Each steering line is its own flip-flop, loaded on the same edge with the decode of
+       the next state and the detector sample, so every line changes exactly when it did
+       before, and the counters and the sign follow these flip-flops. The detector now
+       reaches seven flip-flops through logic. A flip inside the spread of their input paths
+       can split the steering lines for one clock, which moves that conversion's code by up
+       to 32 LSB, where the decoded lines' glitch was a fraction of a nanosecond of 1 uA.
+       That rate is not measured, and the choice between the two designs is open
+       (``signoff/pending``).
+     - The logic bench with unchanged expected codes and its planted fault (row
+       ``logic_bench``); the reset test (row ``logic_reset``); the flow's check that every
+       steering port comes from a flip-flop through buffers or inverters only (row
+       ``flow_violations``); ``convert`` codes.
+   * - DR-33
+     - The supply-current row reads i(vsup) alone while the state machine runs in d_cosim
+       and draws nothing.
+     - lesser
+     - The flow gives the logic's power and current at the typical Liberty corner from a
+       gate-level run of the routed netlist over ten conversions at 2 MHz, and the README
+       and datasheet give it beside the analog figure, which excludes it.
+     - ``flow`` prints ``logic_power_uw`` and ``logic_idd_ua`` (no row).
    * - DR-34
      - The ``model_agreement`` row names -0.5, 0 and +0.5 V, while ``agree`` converted
        +1.5 mV, -0.6 V and +0.6 V.

@@ -14,9 +14,9 @@ set_load 0.01 [all_outputs]
 
 # Host and analog budgets, a fifth of the period late and nothing early. start and rst_n come
 # from host logic on the same clock, and the host samples code, done and ovr on its next rising
-# edge. zcd is the detector's output and flips at any time: zff is its only sampler, so the
-# delay only bounds the wire into that flip-flop. The switch controls go to the analog part,
-# which we give the same budget.
+# edge. zcd is the detector's output and flips at any time. It reaches zff and, through the
+# ramp decode, the six steering flip-flops, so the delay bounds the paths into all of them.
+# The switch controls go to the analog part, which we give the same budget.
 set data_inputs [list [get_ports start] [get_ports zcd] [get_ports rst_n]]
 set_input_delay -clock clk -max [expr {$clk_period * $io_fraction}] $data_inputs
 set_input_delay -clock clk -min 0.0 $data_inputs
