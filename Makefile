@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl layout pictures unit signoff test convert convert-typ sweeps crossings mismatch plots clean
+.PHONY: all ctrl layout merged pictures unit signoff test convert convert-typ sweeps crossings mismatch plots clean
 
 # 0.3 LSB and one LSB inside full scale, from the typical gain of 1251 codes per volt
 ZERO_STEP := 0.00024
@@ -17,7 +17,7 @@ KLAYOUT ?= klayout
 DRAWN := ota cmfb intcap inres zcd refdiv bias cmcancel
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-all: ctrl layout
+all: ctrl layout merged
 
 ctrl: $(BUILD)/tidslope_ctrl.vvp
 
@@ -26,6 +26,27 @@ $(BUILD)/tidslope_ctrl.vvp: rtl/tidslope_ctrl.sv rtl/tidslope_cosim.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 layout: $(GDS)
+
+# Extracted netlists of the drawn leaves with each transistor's fingers merged into one
+# device, as the schematics write them. The main configuration simulates these (its
+# extracted keys), so the converter runs evaluate a third of the devices. Each leaf is
+# extracted through its own configuration, which matches it against its schematic.
+LEAF_CONFIG_ota := signoff/integrator.toml
+LEAF_CONFIG_cmfb := signoff/integrator.toml
+LEAF_CONFIG_intcap := signoff/integrator.toml
+LEAF_CONFIG_inres := signoff/integrator.toml
+LEAF_CONFIG_zcd := signoff/detector.toml
+LEAF_CONFIG_bias := signoff/bias.toml
+LEAF_CONFIG_refdiv := signoff/refdiv.toml
+LEAF_CONFIG_cmcancel := signoff/cmcancel.toml
+MERGED := $(DRAWN:%=$(BUILD)/merged/%.spice)
+
+merged: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds spice/%.sp layout/fingers.py
+	mkdir -p $(BUILD)/merged
+	signoff extract $(LEAF_CONFIG_$*) $*
+	$(PYTHON) layout/fingers.py $(BUILD)/extracted/$*.spice $@
 
 $(BUILD)/gds/%.gds: layout/%.py layout/sg13.py
 	mkdir -p $(BUILD)/gds
@@ -40,12 +61,12 @@ pictures: layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: ctrl layout
+signoff: ctrl layout merged
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
 
-convert-typ: ctrl layout
+convert-typ: ctrl layout merged
 	signoff sim signoff/tidslope.toml convert --corner typ
 
 # three conversions of the inputs in X (differential volts, in order) at one corner,
@@ -53,14 +74,14 @@ convert-typ: ctrl layout
 X ?= 0 -0.5 0.5
 CORNER ?= typ
 
-convert: ctrl layout
+convert: ctrl layout merged
 	mkdir -p $(BUILD)
 	$(if $(filter 3,$(words $(X))),,$(error X takes three inputs in volts, not "$(X)"))
 	signoff sim signoff/tidslope.toml convert --corner $(CORNER) --at fclk=2e6 \
 		--at x1=$(word 1,$(X)) --at x2=$(word 2,$(X)) --at x3=$(word 3,$(X)) \
 		--out $(BUILD)/convert_$(CORNER) | tee $(BUILD)/convert_$(CORNER).log
 
-sweeps: ctrl
+sweeps: ctrl layout merged
 	mkdir -p $(BUILD)/sweeps
 	$(SWEEP) --out $(BUILD)/sweeps/cm_low --at cm_offset=-0.1 | tee $(BUILD)/sweeps/cm_low.log
 	$(SWEEP) --out $(BUILD)/sweeps/cm_high --at cm_offset=0.1 | tee $(BUILD)/sweeps/cm_high.log
@@ -71,12 +92,12 @@ sweeps: ctrl
 CROSSING_BENCHES := detector startup loop cmloop divider leakage noise convert
 CROSSING_CORNERS := fast_low,slow_bcs,fast_wcs,typ_high_cold
 
-crossings: ctrl
+crossings: ctrl layout merged
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
 		--out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 # ten mismatch samples of the ratio at slow and fast and of a conversion at typical
-mismatch: ctrl
+mismatch: ctrl layout merged
 	signoff sim sweeps/mismatch.toml ratio --corner slow,fast --samples 10 -j 2 \
 		--out $(BUILD)/mismatch_ratio | tee $(BUILD)/mismatch_ratio.log
 	signoff sim sweeps/mismatch.toml convert --corner typ --samples 10 -j 2 \
@@ -86,7 +107,7 @@ mismatch: ctrl
 PLOT_PYTHON ?= /usr/bin/python3
 LEAKAGE_RUNS := $(foreach corner,slow typ fast,$(BUILD)/plots/leakage_$(corner))
 
-plots: ctrl layout
+plots: ctrl layout merged
 	mkdir -p $(BUILD)/plots
 	signoff sim signoff/tidslope.toml model --corner typ,slow,fast -j 3 --out $(BUILD)/plots/model \
 		> $(BUILD)/plots/model.log
