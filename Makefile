@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl layout merged pictures unit signoff test convert convert-typ sweeps crossings mismatch plots clean
+.PHONY: all ctrl layout merged pictures unit signoff signoff-tidslope test convert convert-typ sweeps crossings mismatch plots clean
 
 # 0.3 LSB and one LSB inside full scale, from the typical gain of 1251 codes per volt
 ZERO_STEP := 0.00024
@@ -61,8 +61,16 @@ pictures: layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# The main configuration takes most of the time, so the drawn blocks' own configurations
+# run beside it, on two cores each, and each run's report prints when it ends.
 signoff: ctrl layout merged
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) -j 3 --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-tidslope:
+	signoff run signoff/tidslope.toml
+
+signoff-%:
+	signoff run -j 2 signoff/$*.toml
 
 test: unit signoff
 

@@ -60,6 +60,8 @@ All four planted faults are caught: the start-up leg of the bias opened fails bi
 | intcap | 455.7 x 451.4 um | 205,700 um2 |
 | inres | 63.8 x 210.2 um | 13,401 um2 |
 | zcd | 68.7 x 19.2 um | 1,317 um2 |
+| bias | 122.5 x 98.6 um | 12,078 um2 |
+| refdiv | 102.9 x 263.7 um | 27,125 um2 |
 
 Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS (configurations `integrator` and `detector`, both SIGNOFF PASS in the CI run). The integrator's leaves, side by side (intcap, ota, cmfb, inres):
 
@@ -68,6 +70,14 @@ Each leaf passes the kit's DRC deck with no error and matches its schematic in L
 The detector:
 
 ![detector](doc/layout_detector.png)
+
+The bias, with its four cap_cmim bypass capacitors over the devices:
+
+![bias](doc/layout_bias.png)
+
+The reference divider: the cascode mirrors at the top, the two ladders in one row of rhigh units, and the steering switches below them, each branch end's switches in a column under its unit:
+
+![reference divider](doc/layout_refdiv.png)
 
 ### Open items
 
@@ -87,7 +97,7 @@ The CI run of commit 65b7f2f took 78 minutes (4667 s on 8 cores, exit 0). The in
 | start | in | sampled on the rising clock edge; held high, conversions follow back to back |
 | code[10:0] | out | signed result, two's complement, LSB = Vfs/1024 with Vfs about 0.8 V |
 | done | out | high for one clock when code is valid |
-| ovr | out | over-range: no detector flip by the 33rd coarse edge or a magnitude above 1023; code is clamped |
+| ovr | out | over-range: no detector flip by the 33rd coarse edge, no flip back by the 36th fine edge, or a magnitude above 1023; code is clamped |
 
 ## Conversion
 
@@ -100,7 +110,7 @@ The CI run of commit 65b7f2f took 78 minutes (4667 s on 8 cores, exit 0). The in
 | Fine | up to 36 | Itop/32 the other way until the first edge that finds it flipped back |
 | Done | 1 | code and ovr latched, done high, Cint cleared |
 
-The magnitude is 32 Nc - Nf. Negative codes are shifted down by k (`NEG_SHIFT`, 1 for a fine detector delay under 60 ns), which removes the fold of the transfer at zero. A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. A reset holds every switch in its clear state. ph1 keeps following the clock during reset but ph2 stays low, so the CMFB holds its last correction. After the reset the state machine clears Cint for one clock and then waits 32 idle clocks before it takes a start, to give the CMFB time to settle before the first conversion. start is treated as synchronous to clk.
+The magnitude is 32 Nc - Nf. Negative codes are shifted down by k (`NEG_SHIFT`, 1 for a fine detector delay under 60 ns, which the row detector_fine_delay holds), which removes the fold of the transfer at zero. A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. A fine ramp that reaches its 36th clock without the detector flipping back (a stuck detector, for example) ends with ovr set, so a code with ovr low is always a measurement. Each steering line (rp, rn, rz, tp, tn, tz) comes from its own flip-flop, loaded on the rising edge with the decode of the next state and the detector sample, so the lines change exactly on the edges of the table above. A reset holds every switch in its clear state. ph1 keeps following the clock during reset but ph2 stays low, so the CMFB holds its last correction. After the reset the state machine clears Cint for one clock and then waits 32 idle clocks before it takes a start, to give the CMFB time to settle before the first conversion. start is treated as synchronous to clk.
 
 ## Tools
 
@@ -113,6 +123,7 @@ The project needs these tools on the machine, and `.ci/run` checks for each:
 | Icarus Verilog 13 | Compiles the state machine for d_cosim, and runs the model, the logic testbench and the reset test |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD | Takes the state machine through the stock flow for ihp-sg13g2 and times it at the slow and fast Liberty corners (`flow/run.py`) |
 | KLayout 0.30 | Runs the layout scripts on the kit's PCells and draws the layout pictures |
+| `signoff extract` | Extracts each drawn leaf through its own configuration, which matches it against its schematic; `layout/fingers.py` then merges each transistor's fingers for the main configuration (`make merged`) |
 | IHP SG13G2 PDK under `$PDK_ROOT` | Devices, models, PCells and the sg13g2 standard cells |
 | Python 3, make, patch | Bench post-processing and its tests, the build, the planted faults |
 | Debian's python3-matplotlib | `make plots` only, for the datasheet's plots; CI does not draw them |
@@ -126,6 +137,10 @@ Build the layouts of the drawn leaves into `build/gds/`:
 Run the convert bench at the typical corner (three conversions at 2 MHz and again at 4 MHz):
 
     make convert-typ
+
+Convert three inputs of your own, in volts differential and in order, at one corner (typ, slow or fast). The codes print as code_0, code_m and code_p for the first, second and third input, and the run's logs go to `build/convert_CORNER/`:
+
+    make convert X="0.1 -0.2 0.3" CORNER=slow
 
 Run the tests, which CI runs through `.ci/run` (the unit tests of the measurement scripts and of the benches' ngspice measurements, then `signoff run` whole on every configuration in `signoff/`):
 

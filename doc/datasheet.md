@@ -37,7 +37,7 @@ The input is integrated for 32 clocks on a fully differential RC integrator. A c
 | start | in | Sampled on the rising clock edge; held high, conversions follow back to back |
 | code[10:0] | out | Signed result in two's complement |
 | done | out | High for one clock when code is valid |
-| ovr | out | Over-range, code clamped to 1023 or -1024 |
+| ovr | out | No usable measurement: no detector flip by the 33rd coarse edge, no flip back by the 36th fine edge, or a magnitude above 1023. The code is clamped to 1023 or -1024 |
 
 ## Conversion timing
 
@@ -54,7 +54,7 @@ Every phase starts on a rising clock edge.
 
 A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. The longest conversion of the transistor runs took 88 clocks (convert bench, slow, CI run of commit 65b7f2f). code and ovr change at the rising edge that raises done and hold until the next conversion's Done clock, so the host can read them on the falling edge while done is high or any time before the next done.
 
-The magnitude is 32 Nc - Nf. Because the detector's fine delay and the count quantisation fold the transfer back at zero, negative codes are shifted down by one code (`NEG_SHIFT`), which leaves a step under half an LSB at zero. ovr is set only when no flip comes by the 33rd coarse edge or the magnitude exceeds 1023, so the top codes of both signs exist.
+The magnitude is 32 Nc - Nf. Because the detector's fine delay and the count quantisation fold the transfer back at zero, negative codes are shifted down by one code (`NEG_SHIFT`), which leaves a step under half an LSB at zero. ovr is set when no flip comes by the 33rd coarse edge or the magnitude exceeds 1023, so the top codes of both signs exist, and also when the fine ramp reaches its 36th clock without the detector flipping back, which only a fault (a stuck detector, say) can cause.
 
 After a reset the state machine clears Cint for one clock and waits 32 idle clocks before it takes a start, which gives the CMFB time to settle. A reset during a conversion abandons it without a done pulse. start is synchronous to clk.
 

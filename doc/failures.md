@@ -68,6 +68,16 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Detector delay with the wiring.** The drawn detector adds 7 to 8 fF on d1n and d1p behind 178 kOhm and 2 to 3 fF on o2 to o4, so the coarse delay at slow rose from 15.3 ns on the schematic to 19.9 ns, against the project row's 20 ns. Tighter placements of the same devices read 20.5 ns at slow; the drawn cell is the one with the clear tracks above.
 
+**Start-up pull-up left floating.** At w = 0.15 um the PCell's source and drain metal starts 20 nm above the active edge, so the rail stub that the row routine draws up to that edge never touched the bias's weak pull-up (xmps). The first `signoff run signoff/bias.toml --only drc,lvs` reported the vdd port short of one pmos source and drain, with M1.b and M1.d errors there. The bias script now adds a short Metal1 bridge on the rail strips of devices narrower than 0.3 um.
+
+**Layout scripts that stopped still passed the build.** `sys.exit("...")` inside `klayout -zz -r` ends KLayout with status 0 and prints nothing, so a script that stopped on one of its own checks left no GDS while make went on, which is how the first build of the bias looked. Every layout script now raises an exception instead, which KLayout reports with status 1.
+
+**Open start-up leg at fast.** With the bias's start-up leg opened (the planted fault), the core still starts at ff and 70 C from leakage, in 4.27 us extracted (5.26 us on the schematic), so the fault is caught at typical and slow, where the core stays off (60 us, the end of the run), and the fault's row is judged at slow (`signoff run signoff/bias.toml`).
+
+**Divider slips found by DRC and LVS.** Three slips of the first divider layout, each found by `signoff run signoff/refdiv.toml --only drc` or `signoff extract signoff/refdiv.toml refdiv` while building: the pmos cascode units 0.6 um apart left 0.24 um between the PCells' pSD (pSD.b), so one pSD shape now covers each pmos group; the bias resistors' lines changed layer right under the mirror channel's lowest Metal3 track (Metal3 and Via2 spacing, Metal2 area), so the change now happens 1 um lower; and the tap row stopped short of the outermost dummies' gate contacts, which left their gates floating, so each mirror group now draws its rail metal over its whole length.
+
+**Fingers as devices.** Magic writes every finger of a drawn transistor as a device of its own, so the drawn divider extracts as 696 devices against 158 in its schematic, and a converter run with it took more than twice as long as with the schematic divider (a ratio run at typical was still in its second solver setting after 10 minutes, against 266 s). The main configuration now simulates each drawn leaf from its own extraction with the fingers of each transistor merged into one device (`layout/fingers.py`, `make merged`), with the summed width, junction areas and perimeters and ng set to the finger count, as the schematics write them. signoff matches these netlists against the schematics and checks their capacitance. The converter's transistors fell from about 1,130 to about 300, and a ratio run at typical with the bias and the divider drawn took 204 s (`signoff sim signoff/tidslope.toml ratio --corner typ --samples 0`, err_pct 0.2312, az_residual_uv 2.91). Each finger of a layout has a mismatch draw of its own, and a merged device has one, as in the schematic.
+
 ## Benches
 
 **CI time of the converter benches.** The CI run of commit 65b7f2f took 78 minutes, most of it in the ratio bench's 43 whole-converter runs. One ratio run at typical (`signoff sim signoff/tidslope.toml ratio --corner typ --samples 0`, integrator and detector extracted, with `rusage` after the run) took 517 s: 31,869 accepted and 7,984 rejected time points over 127 us, 154,882 iterations, and 455 s of the 516 s in loading the devices (factoring 35 s, solving 9 s). So the time goes into evaluating the models, not into the solver. The levers, tried in this order at typical on the same netlist:
@@ -97,6 +107,10 @@ The idle clocks are the state machine's own wait (WARMUP = 32), which the decks 
 **Untimed glitch at the phase gates.** ph1 and ph2 are the clock gated by the falling-edge toggle, and OpenSTA infers no gating check at those gates. In the first routed run toggle could change only about 0.06 ns before the clock reached the gate at fast with the derate, a glitch on a CMFB phase that the flow did not see. flow/phase_gates.tcl now finds both gates after synthesis and puts a hold data check on their enables, which the flow sources before the clock tree so that its repair sees it, and the timing script sources again. The margins are now 0.30 ns at fast and 0.75 ns at slow, read off the timing reports of `signoff sim signoff/tidslope.toml flow --corner typ` runs made while building.
 
 **Block runs that stopped or found no operating point.** The model's first leakage run read the summing-node ammeters from an operating point, which failed at slow with the planted fault in place, and started from a supply ramp it took 518 s. The model now takes the leakage as the integrator's drift at v = 0 from its two rests, which holds the leakage and everything else that moves v there. With the planted fault the ramp run at fast stopped once on a too-small timestep (`signoff sim signoff/tidslope.toml model --corner slow` and `--corner fast` on a patched copy, made while building). A block run that stops is run again with a 1 TOhm shunt on every node, then with that shunt and reltol 2e-4, and says so.
+
+**Fine overflow without a flag.** With the detector held after the coarse flip, the earlier state machine ended the fine ramp at its 36-clock limit and latched 32 Nc - 36 with ovr low: the new stuck-detector cases of the logic testbench read, for example, code 476 with ovr 0 where 1023 with ovr 1 is expected, and one read -4 at +3.5 LSB (`python3 benches/logic.py` on the earlier RTL with the new testbench). ovr is now also set when the fine ramp ends without the flip back, and the code is clamped.
+
+**Steering lines split by a detector flip at the edge.** With each steering line a flip-flop of its own, the detector reaches zff and the six steering flip-flops through logic. Stress runs that shifted zff's sample against the steering flip-flops (Icarus, throwaway benches beside the testbench) gave errors of +-33 LSB while the counters still followed zff, because the count and the steered charge then disagreed. The counters and the sign now follow the steering flip-flops, and the same runs read the exact code apart from the one count of a tie, with zff shifted by up to 400 ns. A flip inside the spread of the six flip-flops' own input paths can still split the steering lines from each other for one clock, which those runs show as +-31 LSB in that conversion. The rate depends on that spread, which neither d_cosim nor these runs measure, so the choice against the decoded lines of the earlier design is listed as open.
 
 ## Open rows
 
