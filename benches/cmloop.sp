@@ -73,8 +73,8 @@ set num_threads=1
 
 * loop gain
 * Cases 0 to 2 are Integrate at input common mode vcm - 0.1, vcm and vcm + 0.1 V,
-* case 3 is the rest with int low at vcm + 0.1 V, where the pair is cut off and
-* the loop closes through nz. The worst margin is the figure.
+* case 3 is the rest with int low at vcm + 0.1 V, where the pair is cut off from
+* the summing nodes and the loop closes through nz. The worst margin is the figure.
 set pm_worst = 180
 foreach case 0 1 2 3
   let cm = 0.1*($case - 1)

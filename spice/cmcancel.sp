@@ -2,10 +2,10 @@
 .subckt cmcancel vdd vss inp inn vcm sump sumn int intb nb1
 
 * sense and feedback network
-* Rf = Rs/2 makes drv = 2 vcm - (inp + inn)/2. All fifteen units are one rppd
-* strip, so the ratio holds over corners. An rhigh network of a tenth of the area
-* spread the ratio by 0.7% (sigma), which moved drv by 2 mV in 10 mismatch samples
-* once the amplifier's offset was stored.
+* Rf = Rs/2 makes drv = 2 vcm - (inp + inn)/2. All 25 units are the same rppd
+* strip, so the ratio holds over corners. The earlier rhigh network, a sixth of
+* the area, spread the ratio by 0.7% (sigma), which moved drv by up to 2 mV in 10
+* mismatch samples once the amplifier's offset was stored.
 * 100 kOhm unit: ten make Rs = 1 MOhm from inp
 xrs1 inp s1 vss rppd w=0.5u l=196.6u
 xrs2 s1 s2 vss rppd w=0.5u l=196.6u
@@ -34,6 +34,9 @@ xrf2 f1 f2 vss rppd w=0.5u l=196.6u
 xrf3 f2 f3 vss rppd w=0.5u l=196.6u
 xrf4 f3 f4 vss rppd w=0.5u l=196.6u
 xrf5 f4 x vss rppd w=0.5u l=196.6u
+* 100 kOhm unit: end dummies of the array, on vss
+xrda1 vss vss vss rppd w=0.5u l=196.6u
+xrda2 vss vss vss rppd w=0.5u l=196.6u
 
 * amplifier, first stage
 * Four inputs share the tail. xm1 (g1) and xm9 (nz) drive the diode side, xm2 (vcm)
@@ -41,18 +44,25 @@ xrf5 f4 x vss rppd w=0.5u l=196.6u
 * low, g1 sits at vcm and the loop closes through nz, so that nz - nr settles at
 * whatever cancels the static error of both stages. During Integrate g1 takes over
 * from x and nz - nr holds on xcn and xcr, so x settles at vcm.
-* 16u/4u in 4 fingers: weak inversion at 0.25 uA, all four alike for the common centroid
-xm1 o1a g1 tail vss sg13_lv_nmos w=16u l=4u ng=4 as=4.2p ad=3.0p ps=19.4u pd=14.4u
+* 16u/4u in two 8u fingers: weak inversion at 0.25 uA, all four alike for the
+* common centroid
+xm1 o1a g1 tail vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 16u/4u: nulling input, the same gm as xm1, so both phases see the same loop gain
-xm9 o1a nz tail vss sg13_lv_nmos w=16u l=4u ng=4 as=4.2p ad=3.0p ps=19.4u pd=14.4u
+xm9 o1a nz tail vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 16u/4u: reference side, as xm1
-xm2 o1 vcm tail vss sg13_lv_nmos w=16u l=4u ng=4 as=4.2p ad=3.0p ps=19.4u pd=14.4u
+xm2 o1 vcm tail vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 16u/4u: reference of the nulling input, as xm9
-xm10 o1 nr tail vss sg13_lv_nmos w=16u l=4u ng=4 as=4.2p ad=3.0p ps=19.4u pd=14.4u
-* 2u/2u: mirror diode at 0.5 uA
-xm3 o1a o1a vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* 2u/2u: matches xm3
-xm4 o1 o1a vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xm10 o1 nr tail vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* 8u/4u: end dummies of the four, every terminal on vss
+xmdn1 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmdn2 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 2u/2u in two fingers: mirror diode at 0.5 uA
+xm3 o1a o1a vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* 2u/2u in two fingers: matches xm3, A B B A with it
+xm4 o1 o1a vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* 1u/2u: end dummies of the mirror, every terminal on vdd
+xmdp1 vdd vdd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdp2 vdd vdd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 2u/1u: 1 uA from nb1
 xm5 tail nb1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
@@ -118,6 +128,9 @@ xrmn5 rmn4 rmn5 vss rppd w=1u l=194.4u
 xrmn6 rmn5 rmn6 vss rppd w=1u l=194.4u
 xrmn7 rmn6 rmn7 vss rppd w=1u l=194.4u
 xrmn8 rmn7 bn vss rppd w=1u l=194.4u
+* 50 kOhm unit: end dummies of the pair's array, on vss
+xrdb1 vss vss vss rppd w=1u l=194.4u
+xrdb2 vss vss vss rppd w=1u l=194.4u
 
 * load of the pair while int is low
 * Outside Integrate each end of the pair goes through 400 kOhm more to its input,
@@ -133,7 +146,8 @@ xrln1 inn ln1 vss rppd w=0.5u l=196.6u
 xrln2 ln1 ln2 vss rppd w=0.5u l=196.6u
 xrln3 ln2 ln3 vss rppd w=0.5u l=196.6u
 xrln4 ln3 ln4 vss rppd w=0.5u l=196.6u
-* 1u/0.3u and 2u/0.3u: about 10 kOhm, the T-switch's 5 kOhm and a margin
+* 1u/0.3u and 2u/0.3u: about 10 kOhm, so that the 800 kOhm path to the inputs
+* draws what the pair draws through 400 kOhm and the T-switch's 5 kOhm
 xn9p bp intbd lp4 vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xp9p bp intd lp4 vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xn9n bn intbd ln4 vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
