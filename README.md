@@ -47,7 +47,7 @@ The integrator and the detector are drawn. Their leaves (ota, cmfb, intcap with 
 | Routing and design-rule violations | flow | routed state machine | 0 |  |  | 0 |
 | Integrator alone, OTA gain | intloop | extracted leaves | 80.7 dB | 80.5 dB | 71.0 dB | 62 dB (integrator configuration) |
 
-The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The model's parameters come from block runs at each corner through the same netlists (model/), and `agree` converts +1.5 mV, -0.6 V and +0.6 V on transistors and on the model. The model bench runs at slow and fast, the corners of its rows. The logic and flow rows have no corner: the testbench runs in Icarus and the flow times its own slow and fast Liberty corners.
+The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The model's parameters come from block runs at each corner through the same netlists (model/), and `agree` converts +1.5 mV, -0.5 V and +0.5 V on transistors and on the model (the zero input sits 1.5 mV off so that its sign is clean). The model bench runs at slow and fast, the corners of its rows. The logic and flow rows have no corner: the testbench runs in Icarus and the flow times its own slow and fast Liberty corners.
 
 All four planted faults are caught: the start-up leg of the bias opened fails bias_settle, a capacitor unit left unconnected fails LVS of intcap, the fine tap of the divider moved one ladder node fails model_dnl at slow and fast, and the fine ramp stopped on the wrong detector level fails the logic testbench.
 
@@ -62,6 +62,7 @@ All four planted faults are caught: the start-up leg of the bias opened fails bi
 | zcd | 68.7 x 19.2 um | 1,317 um2 |
 | bias | 122.5 x 98.6 um | 12,078 um2 |
 | refdiv | 102.9 x 263.7 um | 27,125 um2 |
+| cmcancel | 108.1 x 242.8 um | 26,253 um2 |
 
 Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS (configurations `integrator` and `detector`, both SIGNOFF PASS in the CI run). The integrator's leaves, side by side (intcap, ota, cmfb, inres):
 
@@ -78,6 +79,10 @@ The bias, with its four cap_cmim bypass capacitors over the devices:
 The reference divider: the cascode mirrors at the top, the two ladders in one row of rhigh units, and the steering switches below them, each branch end's switches in a column under its unit:
 
 ![reference divider](doc/layout_refdiv.png)
+
+The canceller, most of it the rppd sense and feedback array and the matched pair:
+
+![canceller](doc/layout_cmcancel.png)
 
 ### Open items
 

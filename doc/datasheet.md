@@ -20,7 +20,7 @@ The input is integrated for 32 clocks on a fully differential RC integrator. A c
 | ota, cmfb | Folded-cascode OTA with a Miller second stage and switched-capacitor common-mode feedback |
 | intcap | 2 x 40 pF integrating capacitors (8 units of 5 pF a side in a common-centroid array), auto-zero capacitors and the clear and auto-zero switches |
 | inres | 400 kOhm input resistors in rppd with T-switches to the input or to vcm |
-| cmcancel | Feeds the opposite of the input common-mode current into the summing nodes during Integrate |
+| cmcancel | Feeds the opposite of the input common-mode current into the summing nodes during Integrate; its amplifier stores its own offset while int is low |
 | refdiv | Cascode mirror of iref and a sourcing and a sinking R-2R ladder with their steering switches |
 | zcd | Subthreshold differential preamplifier and two inverters |
 | ctrl | State machine and counters (rtl/tidslope_ctrl.sv) |
@@ -81,7 +81,7 @@ Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with worst-case passives; fa
 | Leakage into each summing node | 70 C at fast, corner's temperature elsewhere | 1.6 pA | 0.3 pA | 17.0 pA | 30 pA | extracted inres |
 | Model INL over a full-scale ramp | | 0.13 LSB (*) | 0.14 LSB | 0.16 LSB | 1.5 LSB | model (block runs extracted) |
 | Model DNL, most negative | | -0.13 LSB (*) | -0.13 LSB | -0.13 LSB | -0.9 LSB | model (block runs extracted) |
-| Model against transistor codes | +1.5 mV, -0.6 V, +0.6 V | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted |
+| Model against transistor codes | +1.5 mV, -0.5 V, +0.5 V | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted |
 
 The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the detector's .noise output over its bandwidth and refers it to the input. CI runs the model bench at slow and fast only, the corners of its rows; the typical figures marked (*) come from a `signoff sim signoff/tidslope.toml model --corner typ` run of the same design.
 

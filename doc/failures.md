@@ -46,6 +46,18 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Junction areas in the wrong unit.** Areas written as `as=1.5u` are 1.5e-6 m2, and the detector crawled with delays near 100 us. Areas are written in p (um2).
 
+**Resistor ratio behind a stored offset.** With the canceller's offset stored (first attempt, `cmloop --samples 10`), x agreed with vcm within 0.2 mV in every sample, yet drv moved up to 2.2 mV beyond twice that error and the worst drift read 3.72 mV (sample 7). The rest of the spread was the Rf/Rs ratio of the rhigh units, about 0.7% sigma. The sense and feedback network is now 25 rppd units of 100 kOhm, whose ratio spreads by under 0.1%.
+
+**Load step between the rest and Integrate.** The matched pair draws 2 (drv - vcm)/400 kOhm only during Integrate, so the stored state missed the second stage's answer to that current. With a first-stage gain near 16, the 0.5 uA step at vcm +- 0.1 V moved x by about 0.5 mV (first attempt, typical). A 400 kOhm path from each end of the pair to its input keeps that load while int is low, and the drift at typical fell from 2.17 to 0.69 mV in a screening run.
+
+**Storage loop too slow for the shortest rest.** With 1 pF on each storage node, the capacitor sat on x behind 250 kOhm and the int-low loop kept only 40 to 45 degrees. At slow it was still ringing at the end of the 2 us rest between back-to-back conversions (nz - nr at -0.60 mV against -0.06 mV settled). At 0.5 pF the margins are 53, 58 and 49 degrees at typical, slow and fast.
+
+**Sampling while x moves.** At the rising int edge x jumped by up to 20 mV through the switch overlaps, and nz took part of that while its switch was still closing, so the drift at fast read 1.74 mV. Every switch but the two storage switches now takes int through 50 kOhm, a few ns late, which brought fast to 1.31 mV.
+
+**Storage nodes coupled unequally in the first layout.** With the first canceller layout extracted, the drift read 2.84, 2.46 and 3.58 mV and x sat 1.3 mV above vcm. The extraction showed 0.85 fF from intb to nz against 0.08 fF to nr, from the gate contacts around the nz switch. The nz and nr switches are now mirror images with both gate contacts on the storage side and their tracks side by side, which read 0.64, 0.84 and 0.97 mV.
+
+**Storage nodes without a dc path in the loop benches.** With int high an operating point leaves nz and nr wherever leakage puts them, so an ac case would measure another circuit. Both loop benches of the canceller take the storage levels from an operating point with int low and hold them through 1 GOhm, and a storage node missing from the netlist voids the run (checked on a copy with nz renamed).
+
 ## Top level
 
 **The state machine counted every clock edge twice.** The logic bridge had separate low and high thresholds, so a clock edge that a timestep caught between them reached Icarus as unknown, and 0 to x and x to 1 are both rising edges in Verilog. At a tight tolerance the integration lasted 17 clocks instead of 32 and the codes were wrong. The bridge now has one threshold at mid-rail.
@@ -138,7 +150,7 @@ The shorter clear alone read 0.91% worst of samples 1 to 10. Each change helped 
 
 **Ratio and residual after the gate-track fix.** Both open rows above answered to the fix that the model's block runs led to (Layout, gate track beside the output track), so the summing node following the output by v/87 was the main cause of both. With the gate track moved, sample 28 alone read 0.28% and 14.8 uV (run through the retry script with signoff's header for seed 28), and `signoff sim signoff/tidslope.toml ratio --corner typ --samples 40` read 1.08% worst (sample 32), which meets the specification's 1.5% in every sample. The residual read 58.7 uV worst (sample 31) and 52.8 uV in sample 32, with the other 38 samples under 48 uV, so the residual row stays listed with 58.7 uV.
 
-**Canceller drift under mismatch.** The summing-node common-mode drift reads 1.4 mV without mismatch but 7.99 mV worst of 10 samples, against 3 mV. The drift is the canceller amplifier's error times 1.5 (drv against x) across the 400 kOhm pair. Three attempts on the same 10 samples at typical:
+**Canceller drift under mismatch.** The summing-node common-mode drift read 1.4 mV without mismatch but 7.99 mV worst of 10 samples, against 3 mV. The drift is the canceller amplifier's error times 1.5 (drv against x) across the 400 kOhm pair. Three attempts on a larger or longer amplifier, on the same 10 samples at typical:
 
 | Attempt | Change | Worst of 10 (mV) | Margin at typ (deg) |
 |---|---|---|---|
@@ -146,4 +158,13 @@ The shorter clear alone read 0.91% worst of samples 1 to 10. Each change helped 
 | 2 | As 1, with the input pair 16u/2u | 6.90 | 41.0 |
 | 3 | Input pair 32u/4u, Miller capacitor 2.4 pF instead of 1.2 pF | 5.70 | 65.5 |
 
-The third is kept. A pair with eight times the area would cut the first stage's offset spread by nearly three, but the worst drift fell by only a third, so most of what is left comes from elsewhere than the first stage. The row stays listed with 5.70 mV. A fourth change, with the sense and feedback resistors twice as wide (rhigh 1u by 169u a unit, 4.4 times the area), read 4.82 mV worst against 5.03 mV with the drawn leaves extracted (`signoff sim signoff/tidslope.toml cmloop --corner typ --samples 10`), so those resistors are not the cause either, and it was not kept.
+The third was kept. A pair with eight times the area cut the first stage's offset spread by nearly three, but the worst drift fell by only a third. A fourth change, with the sense and feedback resistors twice as wide, read 4.82 mV worst against 5.03 mV with the drawn leaves extracted, and was not kept.
+
+The amplifier now stores its offset instead (Detector, input resistors and canceller). Two attempts at that, with the cmloop bench driving int through two Integrate windows (`signoff sim signoff/tidslope.toml cmloop --corner typ --samples 10`, and the three corners without mismatch):
+
+| Attempt | Change | Worst of 10 | Drift typ, slow, fast | Margin typ, slow, fast | Leakage at fast |
+|---|---|---|---|---|---|
+| 1 | Nulling pair, 1 pF storage, the matched pair simply cut off at rest, rhigh network, Miller capacitor 1.2 pF | 3.72 mV (sample 7) | 2.17, 2.03, 3.09 mV | 45.2, 45.7, 46.7 deg | 17.04 pA |
+| 2 | rppd sense and feedback network, 400 kOhm load during the rest, 0.5 pF storage, phases delayed behind 50 kOhm | 1.04 mV (sample 3) | 0.77, 0.77, 1.31 mV | 53.2, 57.6, 49.1 deg | 17.04 pA |
+
+The second is kept, and the row is met: 0.947 mV worst of 10 on the schematic (`signoff sim signoff/tidslope.toml cmloop leakage --corner typ,slow,fast --samples 10`), and 0.97 mV with the drawn canceller extracted (the same run through a copy of the configuration with the canceller's layout key, before the key went in).
