@@ -274,7 +274,7 @@ def main():
     (work / "rtl").mkdir()
     (work / "model").mkdir()
     for name in ("config.mk", "constraint.sdc", "tracks.tcl", "fastroute.tcl", "phase_gates.tcl", "sta.tcl",
-                 "power.tcl", "activity_tb.sv"):
+                 "power.tcl", "routed.tcl", "activity_tb.sv"):
         shutil.copy(ROOT / "flow" / name, work / "flow" / name)
     shutil.copy(ROOT / "rtl" / f"{DESIGN}.sv", work / "rtl" / f"{DESIGN}.sv")
     shutil.copy(ROOT / "model" / "tidslope_model.sv", work / "model" / "tidslope_model.sv")

@@ -1,17 +1,6 @@
 # Routed tidslope_ctrl at one Liberty corner, with the flow's own parasitics
-foreach name {FLOW_RESULTS FLOW_SDC FLOW_LIBERTY FLOW_CORNER FLOW_SUMMARY} {
-  if { ![info exists ::env($name)] } {
-    puts stderr "sta.tcl: $name is not set"
-    exit 1
-  }
-}
-set results $::env(FLOW_RESULTS)
-
-read_liberty $::env(FLOW_LIBERTY)
-read_db $results/6_final.odb
-read_sdc $::env(FLOW_SDC)
-read_spef $results/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] routed.tcl]
+load_routed sta.tcl {FLOW_CORNER FLOW_SUMMARY}
 
 # 5% on every cell and net delay, clock paths included
 set_timing_derate -late 1.05
