@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan, and then fixed. A second review of the fixed plan added the
 cases DR-18 to DR-21, and the review of the first cut with its layout added DR-22
 to DR-27. DR-28 and DR-29 are serious cases met later, the second one found by the
-model's block runs. DR-30 to DR-35 come from a review of the built converter. Each row
+model's block runs. DR-30 to DR-35 come from a review of the built converter, and DR-36 from an open row. Each row
 gives the failing case, the fix that the design carries and the test or run that covers it. Where that test belongs to later work, the row says
 so and the pending list in ``signoff/pending`` holds it.
 
@@ -290,3 +290,15 @@ so and the pending list in ``signoff/pending`` holds it.
        converts inputs of the user's choice.
      - ``tests/test_tran_retry.py`` (defaults above the header); the ``cm_low`` and
        ``cm_high`` sweeps of ``make sweeps``, which set ``cm_offset`` by ``--at``.
+   * - DR-36
+     - The canceller amplifier's offset spread moved the summing nodes' common mode by up
+       to 5 mV over Integrate in 10 mismatch samples, against the 3 mV budget, and a larger
+       input pair or wider resistors did not reach it.
+     - lesser
+     - The amplifier stores its offset on two 0.5 pF capacitors while int is low, through
+       a nulling input pair, and keeps its Integrate load through 400 kOhm during the rest.
+       This change to the block came from its open row, not from a review, and has not been
+       reviewed by anyone outside the work.
+     - ``cmloop`` over 10 samples at typical (row ``cmcancel_drift_mismatch``) and at every
+       corner (rows ``cmcancel_drift`` and ``cmcancel_phase_margin``); ``cancelloop`` on
+       the drawn canceller (row ``cancel_loop_margin``); ``leakage``.
