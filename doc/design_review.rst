@@ -295,10 +295,8 @@ so and the pending list in ``signoff/pending`` holds it.
        to 5 mV over Integrate in 10 mismatch samples, against the 3 mV budget, and a larger
        input pair or wider resistors did not reach it.
      - lesser
-     - The amplifier stores its offset on two 0.5 pF capacitors while int is low, through
-       a nulling input pair, and keeps its Integrate load through 400 kOhm during the rest.
-       This change to the block came from its open row, not from a review, and has not been
-       reviewed by anyone outside the work.
-     - ``cmloop`` over 10 samples at typical (row ``cmcancel_drift_mismatch``) and at every
-       corner (rows ``cmcancel_drift`` and ``cmcancel_phase_margin``); ``cancelloop`` on
-       the drawn canceller (row ``cancel_loop_margin``); ``leakage``.
+     - An amplifier that stores its offset while int is low met the budget (0.95 mV) but
+       gave the drifted-start conversion 14 LSB at slow, so it was not kept and the row is
+       listed in ``signoff/pending``. That design came from the open row, not from a review.
+     - ``cmloop`` over 10 samples at typical (row ``cmcancel_drift_mismatch``); ``drift``
+       at every corner (row ``drifted_start``).

@@ -14,38 +14,41 @@ tidslope is a 10-bit differential triple-slope integrating ADC for the sensor in
 
 ## Results
 
-The integrator and the detector are drawn. Their leaves (ota, cmfb, intcap with the integrating capacitors and their switches, inres, zcd) are simulated from their extracted layouts wherever a bench uses them, and the bias, the divider and the canceller are still schematics with estimated wire loads. Because of those schematic blocks, signoff labels every figure of the main configuration "on the schematic". The figures below come from the CI run of commit 65b7f2f (`.ci/run` on a clean clone, `signoff run` of each configuration, fixed seeds). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast is ff, 1.32 V, 70 C with bcs passives. The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets. The datasheet gives the same figures for a user of the IP.
+The integrator, the detector, the bias and the reference divider are drawn. Their leaves (ota, cmfb, intcap with the integrating capacitors and their switches, inres, zcd, bias, refdiv) are simulated from their extracted layouts wherever a bench uses them, with the fingers of each transistor merged into one device (`make merged`, `layout/fingers.py`). The canceller is still a schematic with estimated wire loads, and so are the kit's buffer and inverter cells that drive the switches, which signoff takes from the kit's SPICE netlists, so it labels the main configuration's figures "on the schematic". Unless a row says otherwise, the figures below come from the CI run of commit 64cb51a (`.ci/run` on a clean clone with an empty HOME, `signoff run` of each configuration, fixed seeds). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast is ff, 1.32 V, 70 C with bcs passives. The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets. The datasheet gives the same figures for a user of the IP.
 
 | Figure | Bench | Source | typ | slow | fast | Limit |
 |---|---|---|---|---|---|---|
-| Codes for -0.5, 0, +0.5 V | convert | extracted core | -626, 0, 625 | -575, 0, 574 | -680, 0, 679 |  |
-| Distance from the best-fit line | convert | extracted core | 0.33 LSB | 0.33 LSB | 0.33 LSB | 4 LSB |
-| Same at a 4 MHz clock (stretch) | convert | extracted core | 0.33 LSB |  |  | 4 LSB |
-| Longest conversion | convert | extracted core | 70 clocks | 88 clocks | 82 clocks | 104 clocks |
-| Supply current, clock running | convert | extracted core | 84.4 uA | 59.3 uA | 124.3 uA | 170 uA at typ |
-| Fine-to-coarse ratio error, no mismatch | ratio | extracted core | 0.25% | 0.11% | 0.36% | 1.5% |
-| Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | extracted core | 1.08% (sample 32) |  |  | 1.5% |
-| Auto-zero residual, worst of 40 samples | ratio | extracted core | 58.7 uV (sample 31, not met) |  |  | 50 uV (project row) |
-| Model INL over a full-scale ramp | model | model, block runs on the extracted core |  | 0.14 LSB | 0.16 LSB | 1.5 LSB at slow and fast |
+| Codes for -0.5, 0, +0.5 V (*) | convert | extracted core | -626, 0, 625 | -575, 0, 574 | -680, 0, 679 |  |
+| Distance from the best-fit line (*) | convert | extracted core | 0.33 LSB | 0.33 LSB | 0.33 LSB | 4 LSB |
+| Same at a 4 MHz clock (stretch) (*) | convert | extracted core | 0.33 LSB |  |  | 4 LSB |
+| Longest conversion (*) | convert | extracted core | 70 clocks | 88 clocks | 82 clocks | 104 clocks |
+| Supply current of the analog part, clock running (*) | convert | extracted core | 84.3 uA | 59.3 uA | 123.9 uA | 170 uA at typ |
+| Supply current of the state machine at 2 MHz | flow | routed netlist, typical Liberty (1.2 V, 25 C) | 6.9 uA (8.3 uW) |  |  | not in the row above |
+| Fine-to-coarse ratio error, no mismatch | ratio | extracted core | 0.23% | 0.08% | 0.37% | 1.5% |
+| Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | extracted core | 1.09% (sample 28) |  |  | 1.5% |
+| Auto-zero residual, worst of 40 samples | ratio | extracted core | 81.8 uV (sample 26, not met) |  |  | 50 uV (project row) |
+| Model INL over a full-scale ramp | model | model, block runs on the extracted core |  | 0.15 LSB | 0.17 LSB | 1.5 LSB at slow and fast |
 | Model DNL, most negative | model | model, block runs on the extracted core |  | -0.13 LSB | -0.13 LSB | -0.9 LSB at slow and fast |
-| Model against transistor codes, worst of three inputs | agree | model and extracted core | 0 LSB | 0 LSB | 0 LSB | 1 LSB |
-| OTA gain in the loop | loop | extracted leaves | 80.5 dB | 81.7 dB | 67.0 dB | 62 dB |
-| Loop phase margin | loop | extracted leaves | 99.5 deg | 98.3 deg | 100.2 deg | 55 deg |
-| CMFB loop phase margin | loop | extracted leaves | 89.6 deg | 88.6 deg | 88.6 deg | 45 deg |
-| Detector noise at 70 C (.noise estimate) | noise | extracted zcd | 36.8 uV | 75.8 uV | 50.0 uV | 150 uV (100 uV stretch) |
-| Detector delay, coarse and fine slope | detector | extracted zcd | 16.2, 35.8 ns | 19.9, 44.6 ns | 13.8, 42.0 ns | 20, 100 ns (project rows) |
-| Bias settling after a 10 us supply ramp | startup | schematic | 5.1 us | 6.0 us | 4.3 us | 20 us |
+| Model against transistor codes, +1.5 mV, -0.5 V, +0.5 V | agree | model and extracted core | 0 LSB (1, -626, 625) | 0 LSB (1, -575, 574) | 0 LSB (1, -680, 679) | 1 LSB |
+| OTA gain in the loop | loop | extracted leaves | 80.5 dB | 81.7 dB | 67.1 dB | 62 dB |
+| Loop phase margin | loop | extracted leaves | 99.9 deg | 98.6 deg | 100.7 deg | 55 deg |
+| CMFB loop phase margin | loop | extracted leaves | 91.1 deg | 89.9 deg | 90.4 deg | 45 deg |
+| Detector noise at 70 C (.noise estimate) | noise | extracted zcd | 36.8 uV | 76.0 uV | 52.7 uV | 150 uV (100 uV stretch) |
+| Detector delay, coarse and fine slope | detector | extracted zcd | 15.9, 34.6 ns | 19.5, 43.1 ns | 13.6, 41.1 ns | 20, 60 ns (project rows) |
+| Bias settling after a 10 us supply ramp | startup | extracted bias | 5.1 us | 6.0 us | 4.3 us | 20 us |
 | Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project row) |
-| Canceller loop phase margin | cmloop | schematic | 65.5 deg | 67.3 deg | 64.6 deg | 45 deg (project row) |
-| Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | schematic | 1.37 mV | 1.46 mV | 1.59 mV | 3 mV (project row) |
-| Same, worst of 10 mismatch samples | cmloop | schematic | 5.03 mV (sample 10, not met) |  |  | 3 mV (project row) |
+| Canceller loop phase margin | cmloop | schematic canceller | 65.5 deg | 67.4 deg | 64.6 deg | 45 deg (project row) |
+| Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | schematic canceller | 1.37 mV | 1.46 mV | 1.59 mV | 3 mV (project row) |
+| Same, worst of 10 mismatch samples | cmloop | schematic canceller | 4.88 mV (sample 9, not met) |  |  | 3 mV (project row) |
 | Leakage into each summing node | leakage | extracted inres | 1.6 pA | 0.3 pA | 17.0 pA | 30 pA (project row) |
-| Divider ratio error alone, worst of 40 samples | divider | schematic | 0.67% (sample 40) |  |  | 0.9% (project row) |
-| Failures of the logic testbench | logic | RTL and model | 0 of 335 cases |  |  | 0 |
+| Divider ratio error alone, no mismatch | divider | extracted divider and bias | 0.03% | 0.08% | 0.12% | 0.9% (project row) |
+| Divider ratio error alone, worst of 40 samples | divider | extracted divider and bias | 0.76% (sample 33) |  |  | 0.9% (project row) |
+| Failures of the logic testbench | logic | RTL and model | 0 of 341 cases |  |  | 0 |
 | Outputs unknown after reset | logic | RTL | 0 |  |  | 0 |
 | Setup and hold slack after routing, slow and fast Liberty, 5% derate | flow | routed state machine | 148.8, 0.15 ns |  |  | 0 ns or more |
-| Routing and design-rule violations | flow | routed state machine | 0 |  |  | 0 |
-| Integrator alone, OTA gain | intloop | extracted leaves | 80.7 dB | 80.5 dB | 71.0 dB | 62 dB (integrator configuration) |
+| Routing and design-rule violations, and steering ports not driven by a flip-flop | flow | routed state machine | 0 |  |  | 0 |
+
+The supply-current row of the specification reads i(vsup), which leaves out the state machine, because it runs in d_cosim and draws nothing there. The flow gives the logic's figure from a gate-level run of the routed netlist over ten conversions of +0.5 V at 2 MHz (zero delay, so glitch power is not counted), and the two add to about 91 uA at typical.
 
 The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The model's parameters come from block runs at each corner through the same netlists (model/), and `agree` converts +1.5 mV, -0.5 V and +0.5 V on transistors and on the model (the zero input sits 1.5 mV off so that its sign is clean). The model bench runs at slow and fast, the corners of its rows. The logic and flow rows have no corner: the testbench runs in Icarus and the flow times its own slow and fast Liberty corners.
 
@@ -62,7 +65,6 @@ All four planted faults are caught: the start-up leg of the bias opened fails bi
 | zcd | 68.7 x 19.2 um | 1,317 um2 |
 | bias | 122.5 x 98.6 um | 12,078 um2 |
 | refdiv | 102.9 x 263.7 um | 27,125 um2 |
-| cmcancel | 108.1 x 242.8 um | 26,253 um2 |
 
 Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS (configurations `integrator` and `detector`, both SIGNOFF PASS in the CI run). The integrator's leaves, side by side (intcap, ota, cmfb, inres):
 
@@ -80,15 +82,11 @@ The reference divider: the cascode mirrors at the top, the two ladders in one ro
 
 ![reference divider](doc/layout_refdiv.png)
 
-The canceller, most of it the rppd sense and feedback array and the matched pair:
-
-![canceller](doc/layout_cmcancel.png)
-
 ### Open items
 
-Everything that is not met is listed in `signoff/pending`, which CI prints. Two of the project's own rows are open after their recorded attempts: the auto-zero residual (58.7 uV worst of 40 mismatch samples against 50 uV) and the canceller's summing-node drift under mismatch (5.03 mV worst of 10 samples against 3 mV). Both budgets serve the specification's ratio row, which now holds in every sample. The causes and the attempts are in the design failure notes (Open rows).
+Everything that is not met is listed in `signoff/pending`, which CI prints. Two of the project's own rows are open: the auto-zero residual (81.8 uV worst of 40 mismatch samples against 50 uV) and the canceller's summing-node drift under mismatch (4.88 mV worst of 10 samples against 3 mV). Both budgets serve the specification's ratio row, which holds in every sample (1.09% worst against 1.5%). An offset-storing canceller met its row but broke the drifted-start conversion at slow, so it was not kept, and the canceller is not drawn yet. The steering lines' split under a detector flip at the clock edge is listed as an open design choice. The causes and the attempts are in the design failure notes (Open rows, State machine and model).
 
-The CI run of commit 65b7f2f took 78 minutes (4667 s on 8 cores, exit 0). The integrator and detector configurations ended in SIGNOFF PASS, and the main configuration in SIGNOFF OPEN with only the two listed rows failing (28 of 30 spec items, the faults check 3 of 3). Its spec check took 4435 s, most of it in the ratio bench's 43 whole-converter runs of about 9 to 10 minutes each; agree (three transistor conversions a corner beside the model's block runs) and convert come next. Earlier runs took 67 minutes (4010 s, commit 9737ee9) before the model's and the agreement's runs were added. CI aims at 30 minutes, and the ratio bench's 40 mismatch samples are the rows' own coverage, so the CI time is listed as open.
+The CI run of commit c598a80 took 2410 s (40 min, 8 cores) and the run of commit 64cb51a 2079 s (35 min), against 78 min before. Most of the main configuration's spec check (1884 s in the second run) goes to three benches: ratio (43 converter runs, 160 CPU minutes, 29 minutes from first to last), convert (4 runs, 23 CPU minutes) and agree (3 runs with the model's block runs, 20 CPU minutes). The converter benches start with the supply up where they can, stop in the last done clock, use KLU, and simulate the extracted leaves with their fingers merged, which cut a ratio run at typical from 517 s to about 200 s (design failure notes, Benches and Layout). The block configurations run beside the main one. The second run failed one bench, the convert bench at slow, whose runs stopped on a too-small timestep at every solver setting during the idle clocks; the convert deck's start went back to the 10 us supply ramp. With it, `signoff sim signoff/tidslope.toml convert agree --corner typ,slow,fast` on the committed design finished every run at its first solver setting; the rows marked (*) above come from that run, since the CI run had none at slow.
 
 ## Pins
 

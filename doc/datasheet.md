@@ -20,7 +20,7 @@ The input is integrated for 32 clocks on a fully differential RC integrator. A c
 | ota, cmfb | Folded-cascode OTA with a Miller second stage and switched-capacitor common-mode feedback |
 | intcap | 2 x 40 pF integrating capacitors (8 units of 5 pF a side in a common-centroid array), auto-zero capacitors and the clear and auto-zero switches |
 | inres | 400 kOhm input resistors in rppd with T-switches to the input or to vcm |
-| cmcancel | Feeds the opposite of the input common-mode current into the summing nodes during Integrate; its amplifier stores its own offset while int is low |
+| cmcancel | Feeds the opposite of the input common-mode current into the summing nodes during Integrate |
 | refdiv | Cascode mirror of iref and a sourcing and a sinking R-2R ladder with their steering switches |
 | zcd | Subthreshold differential preamplifier and two inverters |
 | ctrl | State machine and counters (rtl/tidslope_ctrl.sv) |
@@ -52,7 +52,7 @@ Every phase starts on a rising clock edge.
 | Fine | up to 36 | Itop/32 the other way until the first edge that finds it flipped back |
 | Done | 1 | code and ovr latched, done high for this clock, Cint cleared |
 
-A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. The longest conversion of the transistor runs took 88 clocks (convert bench, slow, CI run of commit 65b7f2f). code and ovr change at the rising edge that raises done and hold until the next conversion's Done clock, so the host can read them on the falling edge while done is high or any time before the next done.
+A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. The longest conversion of the transistor runs took 88 clocks (convert bench, slow, in the run named under Electrical characteristics). code and ovr change at the rising edge that raises done and hold until the next conversion's Done clock, so the host can read them on the falling edge while done is high or any time before the next done.
 
 The magnitude is 32 Nc - Nf. Because the detector's fine delay and the count quantisation fold the transfer back at zero, negative codes are shifted down by one code (`NEG_SHIFT`), which leaves a step under half an LSB at zero. ovr is set when no flip comes by the 33rd coarse edge or the magnitude exceeds 1023, so the top codes of both signs exist, and also when the fine ramp reaches its 36th clock without the detector flipping back, which only a fault (a stuck detector, say) can cause.
 
@@ -60,36 +60,37 @@ After a reset the state machine clears Cint for one clock and waits 32 idle cloc
 
 ## Electrical characteristics
 
-Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with worst-case passives; fast is ff, 1.32 V, 70 C with best-case passives. "Extracted" means that the drawn leaves (ota, cmfb, intcap, inres, zcd) were simulated from their extracted layouts with the bias, the divider and the canceller as schematics. Unless a row says otherwise, figures come from the CI run of commit 65b7f2f (`signoff run signoff/tidslope.toml`).
+Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with worst-case passives; fast is ff, 1.32 V, 70 C with best-case passives. "Extracted" means that the drawn leaves (ota, cmfb, intcap, inres, zcd, bias, refdiv) were simulated from their extracted layouts, with the canceller as a schematic. Figures come from the CI run of commit 64cb51a (`signoff run signoff/tidslope.toml`), except the codes, distance from the line, conversion length and analog supply current, which come from a `signoff sim signoff/tidslope.toml convert agree --corner typ,slow,fast` run after the convert deck's start went back to a supply ramp.
 
 | Parameter | Condition | typ | slow | fast | Limit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 bits and sign | | | | |
-| Gain | codes for -0.5 and +0.5 V | 1251 codes/V | 1149 codes/V | 1359 codes/V | | extracted |
+| Codes for -0.5 and +0.5 V | | -626, 625 | -575, 574 | -680, 679 | | extracted |
 | Code at 0 V | | 0 | 0 | 0 | | extracted |
 | Distance of the codes for -0.5, 0, +0.5 V from their best-fit line | | 0.33 LSB | 0.33 LSB | 0.33 LSB | 4 LSB | extracted |
 | Longest conversion | | 70 clocks | 88 clocks | 82 clocks | 104 clocks | extracted |
-| Supply current, clock running | | 84.4 uA | 59.3 uA | 124.3 uA | 170 uA at typ | extracted |
-| Fine-to-coarse ratio error | no mismatch | 0.25% | 0.11% | 0.36% | 1.5% | extracted |
-| Fine-to-coarse ratio error | worst of 40 mismatch samples | 1.08% | | | 1.5% | extracted |
-| OTA gain in the integrator loop | | 80.5 dB | 81.7 dB | 67.0 dB | 62 dB | extracted |
-| Loop phase margin | | 99.5 deg | 98.3 deg | 100.2 deg | 55 deg | extracted |
-| CMFB phase margin | | 89.6 deg | 88.6 deg | 88.6 deg | 45 deg | extracted |
-| Detector noise, input-referred, at 70 C | .noise estimate over its bandwidth | 36.8 uV | 75.8 uV | 50.0 uV | 150 uV | extracted |
-| Detector delay, coarse and fine slope | | 16.2, 35.8 ns | 19.9, 44.6 ns | 13.8, 42.0 ns | 20, 100 ns | extracted |
-| Bias settling after a 10 us supply ramp | to 1% | 5.1 us | 6.0 us | 4.3 us | 20 us | schematic |
-| Leakage into each summing node | 70 C at fast, corner's temperature elsewhere | 1.6 pA | 0.3 pA | 17.0 pA | 30 pA | extracted inres |
-| Model INL over a full-scale ramp | | 0.13 LSB (*) | 0.14 LSB | 0.16 LSB | 1.5 LSB | model (block runs extracted) |
-| Model DNL, most negative | | -0.13 LSB (*) | -0.13 LSB | -0.13 LSB | -0.9 LSB | model (block runs extracted) |
+| Supply current of the analog part, clock running | | 84.3 uA | 59.3 uA | 123.9 uA | 170 uA at typ | extracted |
+| Supply current of the state machine | 2 MHz, typical Liberty | 6.9 uA | | | | routed netlist |
+| Fine-to-coarse ratio error | no mismatch | 0.23% | 0.08% | 0.37% | 1.5% | extracted |
+| Fine-to-coarse ratio error | worst of 40 mismatch samples | 1.09% | | | 1.5% | extracted |
+| OTA gain in the integrator loop | | 80.5 dB | 81.7 dB | 67.1 dB | 62 dB | extracted |
+| Loop phase margin | | 99.9 deg | 98.6 deg | 100.7 deg | 55 deg | extracted |
+| CMFB phase margin | | 91.1 deg | 89.9 deg | 90.4 deg | 45 deg | extracted |
+| Detector noise, input-referred, at 70 C | .noise estimate over its bandwidth | 36.8 uV | 76.0 uV | 52.7 uV | 150 uV | extracted |
+| Detector delay, coarse and fine slope | | 15.9, 34.6 ns | 19.5, 43.1 ns | 13.6, 41.1 ns | 20, 60 ns | extracted |
+| Bias settling after a 10 us supply ramp | to 1% | 5.1 us | 6.0 us | 4.3 us | 20 us | extracted |
+| Leakage into each summing node | 70 C at fast, corner's temperature elsewhere | 1.6 pA | 0.3 pA | 17.0 pA | 30 pA | extracted inres, schematic canceller |
+| Model INL over a full-scale ramp | | | 0.15 LSB | 0.17 LSB | 1.5 LSB | model (block runs extracted) |
+| Model DNL, most negative | | | -0.13 LSB | -0.13 LSB | -0.9 LSB | model (block runs extracted) |
 | Model against transistor codes | +1.5 mV, -0.5 V, +0.5 V | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted |
 
-The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the detector's .noise output over its bandwidth and refers it to the input. CI runs the model bench at slow and fast only, the corners of its rows; the typical figures marked (*) come from a `signoff sim signoff/tidslope.toml model --corner typ` run of the same design.
+The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the detector's .noise output over its bandwidth and refers it to the input. CI runs the model bench at slow and fast only, the corners of its rows.
 
 ## Code error over the range
 
 The real-number model in model/ runs the state machine unchanged around the integrator, the two reference currents with their measured ratio in each polarity, the OTA's finite gain, the summing-node leakage and the detector's delays and offset. Its parameters come from block runs at the same corner through the transistor netlists (benches/model.py). A full-scale ramp through the model gives the code error below.
 
-Each corner's ramp converts 17,040 inputs, eight a LSB, from 4% below to 4% above full scale, so every code from -1024 to 1023 is met. INL is taken against the least-squares line through the code transition levels, and DNL is each code's width over the mean width. The figures below come from `signoff sim signoff/tidslope.toml model --corner C` runs of the present design (typ and slow in one run, fast in another), which read the same INL and DNL at slow and fast as the CI run of commit 65b7f2f. DNL reads in steps of 1/8 LSB, the ramp's step. The plot is drawn by doc/plots.py (`make plots`).
+Each corner's ramp converts 17,040 inputs, eight a LSB, from 4% below to 4% above full scale, so every code from -1024 to 1023 is met. INL is taken against the least-squares line through the code transition levels, and DNL is each code's width over the mean width. The figures below come from `signoff sim signoff/tidslope.toml model --corner C` runs of the design at commit 65b7f2f (typ and slow in one run, fast in another), before the bias and the divider were drawn, and the plot is of the same runs. They were not run again on the present netlists, where the CI run of commit 64cb51a reads 0.15 and 0.17 LSB of INL and -0.13 LSB of DNL at slow and fast. DNL reads in steps of 1/8 LSB, the ramp's step. The plot is drawn by doc/plots.py (`make plots`).
 
 | Figure | typ | slow | fast | Limit |
 |---|---|---|---|---|
@@ -142,20 +143,22 @@ The same RTL goes through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py) a
 
 | Figure | Value | Limit |
 |---|---|---|
-| Testbench failures | 0 of 335 cases | 0 |
+| Testbench failures | 0 of 341 cases | 0 |
 | Outputs unknown after reset | 0 | 0 |
 | Setup slack, worst of slow and fast Liberty | 148.8 ns | 0 ns or more |
 | Hold slack, worst of slow and fast Liberty | 0.15 ns | 0 ns or more |
-| Routing, antenna, slew, capacitance and fanout violations | 0 | 0 |
-| Standard cells (flip-flops) | 330 (43) | |
+| Routing, antenna, slew, capacitance and fanout violations, and steering ports not driven by a flip-flop | 0 | 0 |
+| Standard cells | 351 | |
+| Power and supply current at 2 MHz, typical Liberty, ten conversions of +0.5 V | 8.3 uW, 6.9 uA | |
 | Core area | 14,005 um2 in a 160 x 160 um die | |
 
-These figures come from the CI run of commit 65b7f2f. Both planted faults of the logic side are caught there (the faults check). In runs made while building, the fine ramp stopped on the wrong detector level gave 172 failures of the testbench, and the fine tap of the divider moved one ladder node gave a DNL of -1 LSB at slow and fast.
+These figures come from the CI run of commit 64cb51a, and the cell count and power from a `signoff sim signoff/tidslope.toml flow` run of the same RTL. Both planted faults of the logic side are caught there (the faults check). In runs made while building, the fine ramp stopped on the wrong detector level gave 172 failures of the testbench, and the fine tap of the divider moved one ladder node gave a DNL of -1 LSB at slow and fast.
 
 ## Open items
 
 Everything not met is listed in `signoff/pending`, which CI prints.
 
-- The summing-node common-mode drift of the canceller under mismatch reads 5.03 mV worst of 10 samples against the project's own 3 mV budget, after four recorded attempts. The drift without mismatch is 1.37 mV, and the specification's ratio rows, which this budget serves, hold.
-- CI takes longer than its 40-minute mark, mostly in the ratio bench's 40 mismatch samples of the whole converter.
-- The bias, the divider and the canceller are not drawn, so they enter every figure as schematics with estimated wire loads.
+- The summing-node common-mode drift of the canceller under mismatch reads 4.88 mV worst of 10 samples against the project's own 3 mV budget. The drift without mismatch is 1.37 mV, and the specification's ratio rows, which this budget serves, hold.
+- The auto-zero residual reads 81.8 uV worst of 40 samples against the project's own 50 uV budget; the ratio row it serves holds at 1.09%.
+- The canceller is not drawn, so it enters every figure as a schematic with estimated wire loads.
+- A detector flip inside the spread of the steering flip-flops' input paths can split the steering lines for one clock, worth up to 32 LSB in that conversion. Its rate is not measured.

@@ -46,7 +46,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Junction areas in the wrong unit.** Areas written as `as=1.5u` are 1.5e-6 m2, and the detector crawled with delays near 100 us. Areas are written in p (um2).
 
-**Resistor ratio behind a stored offset.** With the canceller's offset stored (first attempt, `cmloop --samples 10`), x agreed with vcm within 0.2 mV in every sample, yet drv moved up to 2.2 mV beyond twice that error and the worst drift read 3.72 mV (sample 7). The rest of the spread was the Rf/Rs ratio of the rhigh units, about 0.7% sigma. The sense and feedback network is now 25 rppd units of 100 kOhm, whose ratio spreads by under 0.1%.
+**Resistor ratio behind a stored offset.** The notes from here to the end of this section are of the offset-storing canceller, which was not kept (Open rows). With the canceller's offset stored (first attempt, `cmloop --samples 10`), x agreed with vcm within 0.2 mV in every sample, yet drv moved up to 2.2 mV beyond twice that error and the worst drift read 3.72 mV (sample 7). The rest of the spread was the Rf/Rs ratio of the rhigh units, about 0.7% sigma. The sense and feedback network is now 25 rppd units of 100 kOhm, whose ratio spreads by under 0.1%.
 
 **Load step between the rest and Integrate.** The matched pair draws 2 (drv - vcm)/400 kOhm only during Integrate, so the stored state missed the second stage's answer to that current. With a first-stage gain near 16, the 0.5 uA step at vcm +- 0.1 V moved x by about 0.5 mV (first attempt, typical). A 400 kOhm path from each end of the pair to its input keeps that load while int is low, and the drift at typical fell from 2.17 to 0.69 mV in a screening run.
 
@@ -102,7 +102,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | both | 367 s | 28,576 | 0.2282, 2.35 |
 | both, reltol 2e-3 and trtol 3 first, as convert already had | 266 s | 21,007 | 0.2299, 2.44 |
 
-The idle clocks are the state machine's own wait (WARMUP = 32), which the decks leave as the product has it, so the start only loses the 10 us supply ramp and the 8 spare clocks; the startup bench still judges the bias after a 10 us ramp. The stop is an ngspice breakpoint on a bench counter of done pulses, so a converter that never finishes still runs to tstop and fails its measurements. The last three rows changed the ratio by 0.02% and the residual by 2 uV, which is the start-up state of the first conversion. The convert deck got the same start, stop and solver: at typical it gave -626, -1 and 625 where it gave -626, 0 and 625 (0 V sits on the step at zero, so either code is right), 0.33 LSB from the line, 70 clocks and 83.7 uA, and at 4 MHz the same 0, -626 and 625 as before (`signoff sim signoff/tidslope.toml convert --corner typ`). Its first setting stopped once on a too-small timestep at 91.6 us, and the retry script finished it at the second. The drift deck stops at its second done too.
+The idle clocks are the state machine's own wait (WARMUP = 32), which the decks leave as the product has it, so the start only loses the 10 us supply ramp and the 8 spare clocks; the startup bench still judges the bias after a 10 us ramp. The stop is an ngspice breakpoint on a bench counter of done pulses, so a converter that never finishes still runs to tstop and fails its measurements. The last three rows changed the ratio by 0.02% and the residual by 2 uV, which is the start-up state of the first conversion. The convert deck got the same start, stop and solver: at typical it gave -626, -1 and 625 where it gave -626, 0 and 625 (0 V sits on the step at zero, so either code is right), 0.33 LSB from the line, 70 clocks and 83.7 uA, and at 4 MHz the same 0, -626 and 625 as before (`signoff sim signoff/tidslope.toml convert --corner typ`). Its first setting stopped once on a too-small timestep at 91.6 us, and the retry script finished it at the second. The drift deck stops at its second done too. In the CI run of commit 64cb51a the convert deck at slow stopped on a too-small timestep at every setting, twice during the idle clocks (11.7 and 19.5 us) and once at 81 us, so its start went back to the 10 us supply ramp, with the run still stopped in the last done clock. The ratio deck keeps the supply up from the start, which its 43 runs in each of two CI runs finished.
 
 **The loop bench copied the integrator.** Its probes must sit at the OTA outputs, inside the integrator, so it carried a copy of the integrator's network that the drawn cells would never replace. The integrator is now wired from three leaves (ota, cmfb and intcap, the capacitor array with its switches), and the loop benches place the same leaves around their probes from one shared fixture.
 
@@ -160,11 +160,11 @@ The shorter clear alone read 0.91% worst of samples 1 to 10. Each change helped 
 
 The third was kept. A pair with eight times the area cut the first stage's offset spread by nearly three, but the worst drift fell by only a third. A fourth change, with the sense and feedback resistors twice as wide, read 4.82 mV worst against 5.03 mV with the drawn leaves extracted, and was not kept.
 
-The amplifier now stores its offset instead (Detector, input resistors and canceller). Two attempts at that, with the cmloop bench driving int through two Integrate windows (`signoff sim signoff/tidslope.toml cmloop --corner typ --samples 10`, and the three corners without mismatch):
+An amplifier that stores its offset was tried next (Detector, input resistors and canceller). Two attempts at that, with the cmloop bench driving int through two Integrate windows (`signoff sim signoff/tidslope.toml cmloop --corner typ --samples 10`, and the three corners without mismatch):
 
 | Attempt | Change | Worst of 10 | Drift typ, slow, fast | Margin typ, slow, fast | Leakage at fast |
 |---|---|---|---|---|---|
 | 1 | Nulling pair, 1 pF storage, the matched pair simply cut off at rest, rhigh network, Miller capacitor 1.2 pF | 3.72 mV (sample 7) | 2.17, 2.03, 3.09 mV | 45.2, 45.7, 46.7 deg | 17.04 pA |
 | 2 | rppd sense and feedback network, 400 kOhm load during the rest, 0.5 pF storage, phases delayed behind 50 kOhm | 1.04 mV (sample 3) | 0.77, 0.77, 1.31 mV | 53.2, 57.6, 49.1 deg | 17.04 pA |
 
-The second is kept, and the row is met: 0.947 mV worst of 10 on the schematic (`signoff sim signoff/tidslope.toml cmloop leakage --corner typ,slow,fast --samples 10`), and 0.97 mV with the drawn canceller extracted (the same run through a copy of the configuration with the canceller's layout key, before the key went in).
+The second met the row: 0.947 mV worst of 10 on the schematic (`signoff sim signoff/tidslope.toml cmloop leakage --corner typ,slow,fast --samples 10`), and 0.97 mV with the drawn canceller extracted. It was drawn (DRC and LVS clean, 108.1 x 242.8 um) and went into the main configuration, where the CI run of commit bad5d4e failed two rows at slow that the earlier canceller meets. The drifted-start conversion read 588 against 574, 14 LSB against the project's 1 LSB, with the canceller's schematic as well as drawn, and with the earlier state machine too (`signoff sim signoff/tidslope.toml drift --corner slow` on copies of that commit), while the earlier canceller read 0 LSB. The loop bench found no operating point at slow with the drawn canceller, because with int high its storage nodes have no dc path there. The cause of the drifted start is not found, so the offset-storing design was not kept, and the row stays listed with 4.88 mV worst of 10 (sample 9) on the earlier design with the bias and the divider drawn. Its schematic, layout script and benches were committed on a work branch (work/cmcancel, commits f7f6082 and eaf2ef7), not on main.
