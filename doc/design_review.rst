@@ -288,8 +288,9 @@ so and the pending list in ``signoff/pending`` holds it.
      - The inputs are defaults that open the deck; the retry script writes them above the
        header, so a header value wins. ``make convert X="0.1 -0.2 0.3" CORNER=slow``
        converts inputs of the user's choice.
-     - ``tests/test_tran_retry.py`` (defaults above the header); the ``cm_low`` and
-       ``cm_high`` sweeps of ``make sweeps``, which set ``cm_offset`` by ``--at``.
+     - ``tests/test_tran_retry.py`` (defaults above the header); one run of the convert
+       bench at typical with x1, x2 and x3 of 0.1, -0.2 and 0.3 V by ``--at``, which read
+       124, -250 and 374. ``make sweeps`` was not run again.
    * - DR-36
      - The canceller amplifier's offset spread moved the summing nodes' common mode by up
        to 5 mV over Integrate in 10 mismatch samples, against the 3 mV budget, and a larger

@@ -12,3 +12,5 @@
 The typical gain is 1251 codes per volt (from -626 and 625 at -0.5 and +0.5 V), so one LSB is 0.80 mV at the input and the full scale is 0.819 V. The ends run puts 0.8169 V in, which is 1022 LSB. The code of -1 at 0 V is the converter's offset at typical, about one LSB, and the zero run shows the transfer stepping from -1 to 0 between -0.24 and +0.24 mV without running backwards.
 
 Not run yet: the crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) and the common-mode and zero sweeps at slow and fast.
+
+These runs were made before the convert deck's inputs were moved above signoff's header. Until then the deck's own x1, x2, x3 and cm_offset overrode every `--at`, so whether each run converted the inputs it names is not checked; the sweeps were not run again after that repair.
