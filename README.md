@@ -86,7 +86,7 @@ The reference divider: the cascode mirrors at the top, the two ladders in one ro
 
 Everything that is not met is listed in `signoff/pending`, which CI prints. Two of the project's own rows are open: the auto-zero residual (81.8 uV worst of 40 mismatch samples against 50 uV) and the canceller's summing-node drift under mismatch (4.88 mV worst of 10 samples against 3 mV). Both budgets serve the specification's ratio row, which holds in every sample (1.09% worst against 1.5%). An offset-storing canceller met its row but broke the drifted-start conversion at slow, so it was not kept, and the canceller is not drawn yet. The steering lines' split under a detector flip at the clock edge is listed as an open design choice. The causes and the attempts are in the design failure notes (Open rows, State machine and model).
 
-The CI run of commit c598a80 took 2410 s (40 min, 8 cores) and the run of commit 64cb51a 2079 s (35 min), against 78 min before. Most of the main configuration's spec check (1884 s in the second run) goes to three benches: ratio (43 converter runs, 160 CPU minutes, 29 minutes from first to last), convert (4 runs, 23 CPU minutes) and agree (3 runs with the model's block runs, 20 CPU minutes). The converter benches start with the supply up where they can, stop in the last done clock, use KLU, and simulate the extracted leaves with their fingers merged, which cut a ratio run at typical from 517 s to about 200 s (design failure notes, Benches and Layout). The block configurations run beside the main one. The second run failed one bench, the convert bench at slow, whose runs stopped on a too-small timestep at every solver setting during the idle clocks; the convert deck's start went back to the 10 us supply ramp. With it, `signoff sim signoff/tidslope.toml convert agree --corner typ,slow,fast` on the committed design finished every run at its first solver setting; the rows marked (*) above come from that run, since the CI run had none at slow.
+The CI run of commit c598a80 took 2410 s (40 min, 8 cores) and the run of commit 64cb51a 2079 s (35 min), against 78 min before. Most of the main configuration's spec check (1884 s in the second run) goes to three benches: ratio (43 converter runs, 160 CPU minutes, 29 minutes from first to last), convert (4 runs, 23 CPU minutes) and agree (3 runs with the model's block runs, 20 CPU minutes). The converter benches start with the supply up where they can, stop in the last done clock, use KLU, and simulate the extracted leaves with their fingers merged, which cut a ratio run at typical from 517 s to about 200 s (design failure notes, Benches and Layout). The block configurations run beside the main one. The second run failed one bench, the convert bench at slow, whose runs stopped on a too-small timestep at every solver setting during the idle clocks; the convert deck's start went back to the 10 us supply ramp. With it, `signoff sim signoff/tidslope.toml convert agree --corner typ,slow,fast` on the committed design finished every run at its first solver setting; the rows marked (*) above come from that run, since the CI run had none at slow. The CI run of commit ded6888, with that deck, took 2375 s (40 min, exit 0): every block configuration ended in SIGNOFF PASS and the main one in SIGNOFF OPEN, with only the two listed rows failing (28 of 30 spec items) and the faults check 3 of 3.
 
 ## Pins
 
