@@ -18,6 +18,9 @@ xrs8 s7 x vss rhigh w=0.5u l=77.1u
 * 250 kOhm unit: two make Rf = 500 kOhm
 xrf1 drv f1 vss rhigh w=0.5u l=77.1u
 xrf2 f1 x vss rhigh w=0.5u l=77.1u
+* 250 kOhm unit: end dummies of the array, on vss
+xrda1 vss vss vss rhigh w=0.5u l=77.1u
+xrda2 vss vss vss rhigh w=0.5u l=77.1u
 
 * amplifier, first stage
 * x drives the diode side, so drv falls when x rises.
@@ -25,10 +28,16 @@ xrf2 f1 x vss rhigh w=0.5u l=77.1u
 * common-mode drift reached 8 mV in 10 mismatch samples
 xm1 o1a x tail vss sg13_lv_nmos w=32u l=4u ng=8 as=7.2p ad=6.0p ps=33.8u pd=28.8u
 xm2 o1 vcm tail vss sg13_lv_nmos w=32u l=4u ng=8 as=7.2p ad=6.0p ps=33.8u pd=28.8u
-* 2u/2u: mirror diode at 0.5 uA
-xm3 o1a o1a vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* 2u/2u: matches xm3
-xm4 o1 o1a vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* 4u/4u: end dummies of the pair, every terminal on vss
+xmdn1 vss vss vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdn2 vss vss vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2u/2u in two fingers: mirror diode at 0.5 uA
+xm3 o1a o1a vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* 2u/2u in two fingers: matches xm3, A B B A with it
+xm4 o1 o1a vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* 1u/2u: end dummies of the mirror, every terminal on vdd
+xmdp1 vdd vdd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdp2 vdd vdd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 2u/1u: 1 uA from nb1
 xm5 tail nb1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
@@ -64,6 +73,9 @@ xrmn5 rmn4 rmn5 vss rppd w=1u l=194.4u
 xrmn6 rmn5 rmn6 vss rppd w=1u l=194.4u
 xrmn7 rmn6 rmn7 vss rppd w=1u l=194.4u
 xrmn8 rmn7 bn vss rppd w=1u l=194.4u
+* 50 kOhm unit: end dummies of the pair's array, on vss
+xrdb1 vss vss vss rppd w=1u l=194.4u
+xrdb2 vss vss vss rppd w=1u l=194.4u
 
 * T-switch, positive side
 * 4u/0.3u: about 2.6 kOhm with its pmos at mid-rail, slow
@@ -85,10 +97,4 @@ xn2n mn int sumn vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.
 xp2n mn intb sumn vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=1.2p ad=2.4p ps=4.6u pd=9.2u
 xn3n mn intb vcm vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xp3n mn int vcm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* wire loads
-* 50 fF: route to the pair, which sits beside inres
-xwdrv drv vss cparasitic c=50f
-* 10 fF: short net at the amplifier input
-xwx x vss cparasitic c=10f
 .ends cmcancel
