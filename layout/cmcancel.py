@@ -316,21 +316,28 @@ top = block.top
 arrays = block.layout.create_cell("cmcancel_arrays")
 block.top = arrays
 
+# Array B stands midway between the two T-switch groups, and bp and bn leave it
+# at its two ends, so that their routes to the T-switches are mirror images.
 array_a = Array("rhigh", 0.0, PITCH_A, UNIT_A[0], UNIT_A[1], 12)
-array_b = Array("rppd", array_a.x(11) + 3.25, PITCH_B, UNIT_B[0], UNIT_B[1], 18)
+switch_middle = (pairs_left[0][0].active.center().x + pairs_right[-1][0].active.center().x) / 2
+span_b = (17 * PITCH_B) / 2
+x0_b = switch_middle - span_b - UNIT_B[0] / 2
+if x0_b < array_a.x(11) + 4.5:
+    raise LayoutError("array B meets array A")
+array_b = Array("rppd", x0_b, PITCH_B, UNIT_B[0], UNIT_B[1], 18)
 array_a.chain(Chain(sense["P"], "inp", "x", ["s1", "s2", "s3"]))
 array_a.chain(Chain(sense["N"], "inn", "x", ["s5", "s6", "s7"]))
 array_a.chain(Chain(sense["F"], "drv", "x", ["f1"]))
-array_b.chain(Chain(load["P"], "drv", "bp", ["rmp%d" % k for k in range(1, 8)]))
+array_b.chain(Chain(load["P"][::-1], "drv", "bp", ["rmp%d" % k for k in range(1, 8)]))
 array_b.chain(Chain(load["N"], "drv", "bn", ["rmn%d" % k for k in range(1, 8)]))
 
 # Metal4 trunks down to the channel, between strips
 trunk_x = {
     "drv_a": array_a.between(2),
     "x": array_a.between(8),
-    "drv_b": array_b.between(1),
-    "bn": array_b.between(14),
-    "bp": array_b.between(16),
+    "drv_b": array_b.between(8),
+    "bp": array_b.between(0),
+    "bn": array_b.between(16),
 }
 input_end = array_a.left - 3.6
 tracks_a, floor_a = array_a.route("bottom", {"x": [trunk_x["x"]], "drv": [trunk_x["drv_a"]],
@@ -341,22 +348,23 @@ _, ceiling_b = array_b.route("top", {})
 array_floor = min(floor_a, floor_b)
 array_ceiling = max(ceiling_a, ceiling_b)
 
-# substrate tie columns left of A, between the arrays and right of B, joined by a
-# Metal2 bar over the top channels; the dummies' heads run into the nearest one
-column_x = [array_a.left - 1.6, (array_a.x(11) + array_b.x(0)) / 2 - 0.5, array_b.heads[17]["bottom"].right + 0.6]
-column_length = [UNIT_A[1] + 1.0, UNIT_B[1] + 1.0, UNIT_B[1] + 1.0]
+# substrate tie columns either side of each array, joined by a Metal2 bar over the
+# top channels; the dummies' heads run into the nearest one
+column_x = [array_a.left - 1.6, array_a.heads[11]["bottom"].right + 0.6,
+            array_b.left - 1.6, array_b.heads[17]["bottom"].right + 0.6]
+column_length = [UNIT_A[1] + 1.0, UNIT_A[1] + 1.0, UNIT_B[1] + 1.0, UNIT_B[1] + 1.0]
 columns = []
 for x, length in zip(column_x, column_length):
     tie = block.device("ptap1", x, -0.5, w="1u", l="%gu" % length)
     columns.append(block.shapes_of(tie, "Metal1")[0])
 for array, index, column in ((array_a, 0, columns[0]), (array_a, 11, columns[1]),
-                             (array_b, 0, columns[1]), (array_b, 17, columns[2])):
+                             (array_b, 0, columns[2]), (array_b, 17, columns[3])):
     for head in array.heads[index].values():
         block.rect("Metal1", min(head.left, column.right - 0.1), head.bottom, max(head.right, column.left + 0.1), head.top)
 for column in columns:
     block.rect("Metal1", column.left, column.top - 0.1, column.right, array_ceiling + 0.6)
     block.vias(column.center().x, array_ceiling + 0.45, 1, 2)
-block.rect("Metal2", columns[0].left, array_ceiling + 0.3, columns[2].right, array_ceiling + 0.6)
+block.rect("Metal2", columns[0].left, array_ceiling + 0.3, columns[-1].right, array_ceiling + 0.6)
 
 block.top = top
 
@@ -376,7 +384,7 @@ join("drv", plate_x)
 
 # port ends
 cell_left = min(min(d.active.left for d in lower + upper) - 2.0, column_x[0] - 2.5)
-cell_right = max(rows_right, column_x[2] + 1.0, cap_left + MIM) + 3.0
+cell_right = max(rows_right, column_x[-1] + 1.0, cap_left + MIM) + 3.0
 PORT_SIDE = {"vcm": "left", "sump": "left", "sumn": "right", "int": "right", "intb": "right", "nb1": "right"}
 for net, side in PORT_SIDE.items():
     join(net, cell_left if side == "left" else cell_right)
@@ -405,23 +413,28 @@ def clear(table, index, start, end):
     return index < 0 or index >= len(table) or all(end + PITCH < a or b + PITCH < start for a, b in table[index])
 
 
+# bp and bn share one track, end to end, so that the same tracks run beside both.
+SHARED = {"bp": ["bp", "bn"], "bn": []}
 track = {}
 for net in ORDER:
-    start, end = spans[net]
+    names = SHARED.get(net, [net])
+    if not names:
+        continue
     clearance = CLEARANCE.get(net, 0)
     around = [-step for step in range(1, clearance + 1)] + [step for step in range(1, clearance + 1)]
     index = 0
-    while not (clear(used, index, start, end) and clear(reserved, index, start, end)
-               and all(clear(used, index + step, start, end) for step in around)):
+    while not all(clear(used, index, *spans[name]) and clear(reserved, index, *spans[name])
+                  and all(clear(used, index + step, *spans[name]) for step in around) for name in names):
         index += 1
     while len(used) <= index + clearance + 1:
         used.append([])
         reserved.append([])
-    used[index].append((start, end))
-    track[net] = index
-    for step in around:
-        if index + step >= 0:
-            reserved[index + step].append((start, end))
+    for name in names:
+        used[index].append(spans[name])
+        track[name] = index
+        for step in around:
+            if index + step >= 0:
+                reserved[index + step].append(spans[name])
 
 
 # heights
@@ -572,7 +585,7 @@ for name, y in down.items():
 # Miller capacitor
 # The arrays stand over the rows too, so the capacitor must stay right of them.
 cap_bottom = LOW_RAIL[0] - 0.3
-if cap_bottom + MIM > array_y + array_floor and tab_x - 1.0 < columns[2].right:
+if cap_bottom + MIM > array_y + array_floor and tab_x - 1.0 < columns[-1].right:
     raise LayoutError("the Miller capacitor meets the resistor arrays")
 y = track_y["o1"]
 if not cap_bottom + 1.0 < y < cap_bottom + MIM - 1.0:
@@ -595,7 +608,7 @@ for net, xs in landings.items():
             block.rect("Metal3", a - 0.145, y - 0.145, b + 0.145, y + 0.145)
 
 # outer tie columns down to the lower rail
-for column in (columns[0], columns[2]):
+for column in (columns[0], columns[-1]):
     x, y = column.center().x, array_y + column.bottom + 0.5
     block.vias(x, y, 1, 4)
     block.vias(x, sum(LOW_RAIL) / 2, 1, 4)
