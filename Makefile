@@ -14,7 +14,7 @@ SWEEP := signoff sim signoff/tidslope.toml convert --corner typ --at fclk=2e6
 
 # drawn leaves, from the kit's PCells
 KLAYOUT ?= klayout
-DRAWN := ota cmfb intcap inres zcd refdiv bias
+DRAWN := ota cmfb intcap inres zcd refdiv bias cmcancel
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 all: ctrl layout merged
@@ -38,6 +38,7 @@ LEAF_CONFIG_inres := signoff/integrator.toml
 LEAF_CONFIG_zcd := signoff/detector.toml
 LEAF_CONFIG_bias := signoff/bias.toml
 LEAF_CONFIG_refdiv := signoff/refdiv.toml
+LEAF_CONFIG_cmcancel := signoff/cmcancel.toml
 MERGED := $(DRAWN:%=$(BUILD)/merged/%.spice)
 
 merged: $(MERGED)
