@@ -117,14 +117,15 @@ pairs_right = [
     gate_pair("1n", 4, 8, "intd", "intbd", ["mn", "bn", "mn"]),
 ]
 
-# first-stage inputs xm1 (g1, A), xm9 (nz, B), xm2 (vcm, C) and xm10 (nr, D) in
-# A B C D D C B A, one centroid for all four
+# first-stage inputs xm1 (g1, A), xm9 (nz, B), xm10 (nr, C) and xm2 (vcm, D) in
+# A B C D D C B A, one centroid for all four, each source strip shared by one pair
 dummy_n = [Device("xmdn%d" % k, "nmos", 8, 4, ["vss", "vss"], ["vss"], dummy=True, group="quad") for k in (1, 2)]
 quad = Device("quad", "nmos", 8, 4,
-              ["tail", "o1a", "tail", "o1", "tail", "o1", "tail", "o1a", "tail"],
-              ["g1", "nz", "vcm", "nr", "nr", "vcm", "nz", "g1"], group="quad")
+              ["tail", "o1a", "tailz", "o1", "tail", "o1", "tailz", "o1a", "tail"],
+              ["g1", "nz", "nr", "vcm", "vcm", "nr", "nz", "g1"], group="quad")
 second_stage = [
-    Device("xm5", "nmos", 2, 1, ["vss", "tail"], ["nb1"], "right"),
+    Device("xm5", "nmos", 1, 1, ["vss", "tail"], ["nb1"], "right"),
+    Device("xm11", "nmos", 1, 1, ["vss", "tailz"], ["nb1"], "right"),
     Device("xm7", "nmos", 2, 1, ["vss", "sk", "vss", "sk"], ["nb1"] * 3, "right"),
     Device("xm8", "nmos", 4, 1, ["drv", "sk", "drv", "sk", "drv"], ["vcm"] * 4, "right"),
 ]
@@ -405,7 +406,7 @@ for net, side in PORT_SIDE.items():
 # Every net has one Metal3 track. The high-impedance nodes keep the tracks
 # either side free over their span.
 CLEARANCE = {"x": 2, "g1": 1, "nz": 1, "nr": 1}
-ORDER = ["x", "g1", "nz", "nr", "vcm", "o1", "o1a", "tail", "drv", "sk", "nb1",
+ORDER = ["x", "g1", "nz", "nr", "vcm", "o1", "o1a", "tail", "tailz", "drv", "sk", "nb1",
          "lp4", "ln4", "bp", "bn", "mp", "mn", "sump", "sumn", "int", "intb", "intd", "intbd"]
 spans = {}
 for device in lower + upper:

@@ -39,20 +39,23 @@ xrda1 vss vss vss rppd w=0.5u l=196.6u
 xrda2 vss vss vss rppd w=0.5u l=196.6u
 
 * amplifier, first stage
-* Four inputs share the tail. xm1 (g1) and xm9 (nz) drive the diode side, xm2 (vcm)
-* and xm10 (nr) the output side, so o1 follows (g1 - vcm) + (nz - nr). While int is
-* low, g1 sits at vcm and the loop closes through nz, so that nz - nr settles at
-* whatever cancels the static error of both stages. During Integrate g1 takes over
-* from x and nz - nr holds on xcn and xcr, so x settles at vcm.
+* xm1 (g1) and xm9 (nz) drive the diode side, xm2 (vcm) and xm10 (nr) the output
+* side, so o1 follows (g1 - vcm) + (nz - nr). While int is low, g1 sits at vcm and
+* the loop closes through nz, so that nz - nr settles at whatever cancels the static
+* error of both stages. During Integrate g1 takes over from x and nz - nr holds on
+* xcn and xcr, so x settles at vcm.
+* The two pairs have tails of their own. On one shared tail, nz and nr held 80 mV
+* above a vcm that was still settling after a drifted start took nearly all the
+* current in weak inversion, the g1 pair lost its gain and drv ran to the rail.
 * 16u/4u in two 8u fingers: weak inversion at 0.25 uA, all four alike for the
 * common centroid
 xm1 o1a g1 tail vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 16u/4u: nulling input, the same gm as xm1, so both phases see the same loop gain
-xm9 o1a nz tail vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xm9 o1a nz tailz vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 16u/4u: reference side, as xm1
 xm2 o1 vcm tail vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 16u/4u: reference of the nulling input, as xm9
-xm10 o1 nr tail vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xm10 o1 nr tailz vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 8u/4u: end dummies of the four, every terminal on vss
 xmdn1 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmdn2 vss vss vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -63,8 +66,10 @@ xm4 o1 o1a vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.7
 * 1u/2u: end dummies of the mirror, every terminal on vdd
 xmdp1 vdd vdd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmdp2 vdd vdd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 2u/1u: 1 uA from nb1
-xm5 tail nb1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* 1u/1u: 0.5 uA from nb1, half the nb1 diode at its length
+xm5 tail nb1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* 1u/1u: tail of the nulling pair, as xm5
+xm11 tailz nb1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * delayed phases
 * Every switch but the storage switches follows int through 50 kOhm, a few ns
