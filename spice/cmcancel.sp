@@ -44,9 +44,9 @@ xrda2 vss vss vss rppd w=0.5u l=196.6u
 * the loop closes through nz, so that nz - nr settles at whatever cancels the static
 * error of both stages. During Integrate g1 takes over from x and nz - nr holds on
 * xcn and xcr, so x settles at vcm.
-* The two pairs have tails of their own. On one shared tail, nz and nr held 80 mV
-* above a vcm that was still settling after a drifted start took nearly all the
-* current in weak inversion, the g1 pair lost its gain and drv ran to the rail.
+* The two pairs have tails of their own. On one shared tail, a drifted start left
+* nz and nr held 80 mV above the settled vcm, so in weak inversion they took nearly
+* all the current, the g1 pair lost its gain and drv ran to the rail.
 * 16u/4u in two 8u fingers: weak inversion at 0.25 uA, all four alike for the
 * common centroid
 xm1 o1a g1 tail vss sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
