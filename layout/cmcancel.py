@@ -19,8 +19,7 @@ block = Cell("cmcancel")
 # The nmos devices stand in a lower row on vss and the pmos devices in an upper
 # row on vdd, with a channel of Metal3 tracks between them. Every terminal sends
 # a Metal2 riser into the channel. The resistor arrays lie over the upper row and
-# reach the channel on Metal4, and the Miller capacitor lies over the right end of
-# the rows.
+# reach the channel on Metal4, and the capacitors lie over the rows.
 GAP = 1.0           # between actives
 PAD = 0.6           # poly bar past the active for a side gate contact
 PITCH = 0.6         # channel track pitch
@@ -35,7 +34,7 @@ class Device:
     get a poly bar on the channel side with its contact beside the active (side
     "left" or "right"), and long fingers with nets of their own a contact each."""
 
-    def __init__(self, name, kind, width, length, strips, gates, side="left", dummy=False, group=None):
+    def __init__(self, name, kind, width, length, strips, gates, side="left", dummy=False, group=None, pad=PAD):
         if len(strips) != len(gates) + 1:
             raise LayoutError("%s: %d strips for %d fingers" % (name, len(strips), len(gates)))
         self.name = name
@@ -44,7 +43,7 @@ class Device:
         self.strips = strips
         self.gates = gates
         self.side = side
-        self.pad = PAD
+        self.pad = pad
         self.dummy = dummy
         self.group = group
         self.rail = "vss" if kind == "nmos" else "vdd"
@@ -87,39 +86,46 @@ class Device:
 
 # devices
 # Each transmission gate is a column, the nmos under the pmos with the same strip
-# nets, their gate contacts on opposite sides.
-def gate_pair(name, width_n, width_p, gate_n, gate_p, strips):
+# nets, their gate contacts on opposite sides. The nz and nr switches are mirror
+# images with both contacts on the storage side, so that int and intb reach nz
+# and nr alike and x and vcm not at all.
+def gate_pair(name, width_n, width_p, gate_n, gate_p, strips, storage=None):
     fingers = len(strips) - 1
-    n = Device("xn" + name, "nmos", width_n, 0.3, strips[:2], [gate_n], "left")
-    p = Device("xp" + name, "pmos", width_p / fingers, 0.3, strips, [gate_p] * fingers, "right")
+    if storage is None:
+        n = Device("xn" + name, "nmos", width_n, 0.3, strips[:2], [gate_n], "left")
+        p = Device("xp" + name, "pmos", width_p / fingers, 0.3, strips, [gate_p] * fingers, "right")
+    else:
+        n = Device("xn" + name, "nmos", width_n, 0.3, strips[:2], [gate_n], storage)
+        p = Device("xp" + name, "pmos", width_p / fingers, 0.3, strips, [gate_p] * fingers, storage, pad=2 * PAD)
     return n, p
 
 
 pairs_left = [
-    gate_pair("1p", 4, 8, "int", "intb", ["mp", "bp", "mp"]),
-    gate_pair("2p", 4, 8, "int", "intb", ["mp", "sump", "mp"]),
-    gate_pair("3p", 1, 2, "intb", "int", ["mp", "vcm"]),
+    gate_pair("1p", 4, 8, "intd", "intbd", ["mp", "bp", "mp"]),
+    gate_pair("2p", 4, 8, "intd", "intbd", ["mp", "sump", "mp"]),
+    gate_pair("3p", 1, 2, "intbd", "intd", ["mp", "vcm"]),
+    gate_pair("9p", 1, 2, "intbd", "intd", ["bp", "lp4"]),
+    gate_pair("6", 1, 2, "intbd", "intd", ["vcm", "g1"]),
+    gate_pair("5", 1, 2, "intd", "intbd", ["x", "g1"]),
+    gate_pair("7", 1, 2, "intb", "int", ["x", "nz"], storage="right"),
+    gate_pair("8", 1, 2, "intb", "int", ["nr", "vcm"], storage="left"),
 ]
 pairs_right = [
-    gate_pair("3n", 1, 2, "intb", "int", ["mn", "vcm"]),
-    gate_pair("2n", 4, 8, "int", "intb", ["mn", "sumn", "mn"]),
-    gate_pair("1n", 4, 8, "int", "intb", ["mn", "bn", "mn"]),
+    gate_pair("9n", 1, 2, "intbd", "intd", ["bn", "ln4"]),
+    gate_pair("3n", 1, 2, "intbd", "intd", ["mn", "vcm"]),
+    gate_pair("2n", 4, 8, "intd", "intbd", ["mn", "sumn", "mn"]),
+    gate_pair("1n", 4, 8, "intd", "intbd", ["mn", "bn", "mn"]),
 ]
 
-# input pair xm1 (x, A) and xm2 (vcm, B), two fingers to a drain strip, in
-# A B B A A B B A with a dummy at each end
-PAIR_ORDER = "ABBAABBA"
-PAIR_NETS = {"A": ("o1a", "x"), "B": ("o1", "vcm")}
-pair_strips = ["tail"]
-pair_gates = []
-for letter in PAIR_ORDER:
-    drain, gate = PAIR_NETS[letter]
-    pair_strips += [drain, "tail"]
-    pair_gates += [gate, gate]
-dummy_n = [Device("xmdn%d" % k, "nmos", 4, 4, ["vss", "vss"], ["vss"], dummy=True, group="pair") for k in (1, 2)]
-pair = Device("pair", "nmos", 4, 4, pair_strips, pair_gates, group="pair")
+# first-stage inputs xm1 (g1, A), xm9 (nz, B), xm10 (nr, C) and xm2 (vcm, D) in
+# A B C D D C B A, one centroid for all four, each source strip shared by one pair
+dummy_n = [Device("xmdn%d" % k, "nmos", 8, 4, ["vss", "vss"], ["vss"], dummy=True, group="quad") for k in (1, 2)]
+quad = Device("quad", "nmos", 8, 4,
+              ["tail", "o1a", "tailz", "o1", "tail", "o1", "tailz", "o1a", "tail"],
+              ["g1", "nz", "nr", "vcm", "vcm", "nr", "nz", "g1"], group="quad")
 second_stage = [
-    Device("xm5", "nmos", 2, 1, ["vss", "tail"], ["nb1"], "right"),
+    Device("xm5", "nmos", 1, 1, ["vss", "tail"], ["nb1"], "right"),
+    Device("xm11", "nmos", 1, 1, ["vss", "tailz"], ["nb1"], "right"),
     Device("xm7", "nmos", 2, 1, ["vss", "sk", "vss", "sk"], ["nb1"] * 3, "right"),
     Device("xm8", "nmos", 4, 1, ["drv", "sk", "drv", "sk", "drv"], ["vcm"] * 4, "right"),
 ]
@@ -129,7 +135,7 @@ dummy_p = [Device("xmdp%d" % k, "pmos", 1, 2, ["vdd", "vdd"], ["vdd"], dummy=Tru
 mirror = Device("mirror", "pmos", 1, 2, ["o1a", "vdd", "o1", "vdd", "o1a"], ["o1a"] * 4, group="mirror")
 xm6 = Device("xm6", "pmos", 2, 2, ["vdd", "drv", "vdd", "drv", "vdd", "drv", "vdd"], ["o1"] * 6, "right")
 
-lower = [n for n, p in pairs_left] + dummy_n[:1] + [pair] + dummy_n[1:] + second_stage + [n for n, p in pairs_right]
+lower = [n for n, p in pairs_left] + dummy_n[:1] + [quad] + dummy_n[1:] + second_stage + [n for n, p in pairs_right]
 upper = [p for n, p in pairs_left] + dummy_p[:1] + [mirror] + dummy_p[1:] + [xm6] + [p for n, p in pairs_right]
 
 
@@ -190,12 +196,12 @@ def settle_pair(n, p):
 
 for n, p in pairs_left:
     settle_pair(n, p)
-group = dummy_n[:1] + [pair] + dummy_n[1:]
+group = dummy_n[:1] + [quad] + dummy_n[1:]
 line_up(group)
 settle(group, start_of(group[0]))
 group = dummy_p[:1] + [mirror] + dummy_p[1:]
 line_up(group)
-settle(group, max(start_of(group[0]), pair.active.left))
+settle(group, max(start_of(group[0]), quad.active.left))
 for device in second_stage:
     settle([device], start_of(device))
 settle([xm6], start_of(xm6))
@@ -203,26 +209,30 @@ for n, p in pairs_right:
     settle_pair(n, p)
 
 
-# Miller capacitor over the right end of the rows, clear of the input pair, with
-# its top plate's tab at the o1 track and its bottom plate on the drv track
-MIM = 40.0
+# capacitors over the rows, each top plate's tab at its net's track
+# The storage capacitors face each other over the middle of the four inputs,
+# their tabs inward, so that the nz and nr tracks run side by side over the same
+# span.
+MIM = {"xcn": 18.4, "xcr": 18.4, "xcc": 28.3}
 TAB = 1.6            # TopVia1 centre past the MIM edge
-rows_right = max(d.active.right for d in lower + upper)
-cap_left = max(rows_right - MIM, pair.active.right + TAB + 1.0)
-tab_x = cap_left - TAB
-plate_x = cap_left + MIM / 2
+middle = (quad.active.left + quad.active.right) / 2
+cap_left = {"xcn": middle - 1.5 - TAB - MIM["xcn"], "xcr": middle + 1.5 + TAB}
+cap_left["xcc"] = cap_left["xcr"] + MIM["xcr"] + 3.0 + TAB
+cap_top = {"xcn": "nz", "xcr": "nr", "xcc": "o1"}
+tab_x = {"xcn": middle - 1.5, "xcr": middle + 1.5, "xcc": cap_left["xcc"] - TAB}
+tab_side = {"xcn": "right", "xcr": "left", "xcc": "left"}
 
 
 # resistor arrays
 # Array A holds the sense and feedback units, Rs from inp (P), Rs from inn (N)
-# and Rf (F) interleaved about one centroid, with a dummy at each end. Array B
-# holds the pair, p and n in A B B A order about one centroid, with a dummy at
-# each end. Each chain joins its units end to end, alternately at the bottom and
-# the top, on Metal2 tracks over Metal1 stubs.
+# and Rf (F) interleaved about one centroid, with the replica loads of the pair
+# outside them and a dummy at each end. Array B holds the pair, p and n
+# interleaved, with a dummy at each end. Each chain joins its units end to end,
+# alternately at the bottom and the top, on Metal2 tracks over Metal1 stubs.
 STUB = 0.3
 TRACK = 0.3
 TRACK_PITCH = 0.7
-UNIT_A = (0.5, 77.1)
+UNIT_A = (0.5, 196.6)
 UNIT_B = (1.0, 194.4)
 PITCH_A = 1.5
 PITCH_B = 2.0
@@ -238,10 +248,10 @@ class Chain:
 
 
 class Array:
-    def __init__(self, kind, x0, pitch, width, length, count):
+    def __init__(self, x0, pitch, width, length, count):
         self.heads = []
         for index in range(count):
-            instance = block.device(kind, 0, 0, w="%gu" % width, l="%gu" % length, b=0)
+            instance = block.device("rppd", 0, 0, w="%gu" % width, l="%gu" % length, b=0)
             body = block.shapes_of(instance, "GatPoly")
             move(instance, x0 + index * pitch - body[0].left, -body[0].top)
             metal = block.shapes_of(instance, "Metal1")
@@ -296,19 +306,12 @@ class Array:
         return where, edge + toward * (1.0 + len(tracks) * TRACK_PITCH)
 
 
-# array A: dummies at 0 and 11, the sense and feedback units between them
-SENSE = "PNFPNNPFNP"
-sense = {letter: [1 + k for k, c in enumerate(SENSE) if c == letter] for letter in "PNF"}
-for letter, count in (("P", 4), ("N", 4), ("F", 2)):
-    if len(sense[letter]) != count or abs(sum(sense[letter]) / count - 5.5) > 1e-9:
+# array A: 0 and 34 dummies, 1-4 and 30-33 replica loads, 5-29 sense units
+SENSE = "PNFPNPNFPNPNFNPNPFNPNPFNP"
+sense = {letter: [5 + k for k, c in enumerate(SENSE) if c == letter] for letter in "PNF"}
+for letter, count in (("P", 10), ("N", 10), ("F", 5)):
+    if len(sense[letter]) != count or abs(sum(sense[letter]) / count - 17) > 1e-9:
         raise LayoutError("sense group %s is off centre" % letter)
-
-# array B: dummies at 0 and 17, the pair between them
-PAIR = "PNNPPNNPPNNPPNNP"
-load = {letter: [1 + k for k, c in enumerate(PAIR) if c == letter] for letter in "PN"}
-for letter in "PN":
-    if len(load[letter]) != 8 or abs(sum(load[letter]) / 8 - 8.5) > 1e-9:
-        raise LayoutError("pair group %s is off centre" % letter)
 
 # The arrays are drawn into a cell of their own, placed over the rows once the
 # channel is known.
@@ -316,55 +319,52 @@ top = block.top
 arrays = block.layout.create_cell("cmcancel_arrays")
 block.top = arrays
 
-# Array B stands midway between the two T-switch groups, and bp and bn leave it
-# at its two ends, so that their routes to the T-switches are mirror images.
-array_a = Array("rhigh", 0.0, PITCH_A, UNIT_A[0], UNIT_A[1], 12)
-switch_middle = (pairs_left[0][0].active.center().x + pairs_right[-1][0].active.center().x) / 2
-span_b = (17 * PITCH_B) / 2
-x0_b = switch_middle - span_b - UNIT_B[0] / 2
-if x0_b < array_a.x(11) + 4.5:
-    raise LayoutError("array B meets array A")
-array_b = Array("rppd", x0_b, PITCH_B, UNIT_B[0], UNIT_B[1], 18)
-array_a.chain(Chain(sense["P"], "inp", "x", ["s1", "s2", "s3"]))
-array_a.chain(Chain(sense["N"], "inn", "x", ["s5", "s6", "s7"]))
-array_a.chain(Chain(sense["F"], "drv", "x", ["f1"]))
-array_b.chain(Chain(load["P"][::-1], "drv", "bp", ["rmp%d" % k for k in range(1, 8)]))
-array_b.chain(Chain(load["N"], "drv", "bn", ["rmn%d" % k for k in range(1, 8)]))
+array_a = Array(0.0, PITCH_A, UNIT_A[0], UNIT_A[1], 35)
+array_b = Array(array_a.x(34) + 3.25, PITCH_B, UNIT_B[0], UNIT_B[1], 18)
+array_a.chain(Chain([1, 2, 3, 4], "inp", "lp4", ["lp1", "lp2", "lp3"]))
+array_a.chain(Chain([30, 31, 32, 33], "inn", "ln4", ["ln1", "ln2", "ln3"]))
+array_a.chain(Chain(sense["P"], "inp", "x", ["s%d" % k for k in range(1, 10)]))
+array_a.chain(Chain(sense["N"], "inn", "x", ["s%d" % k for k in range(11, 20)]))
+array_a.chain(Chain(sense["F"], "drv", "x", ["f%d" % k for k in range(1, 5)], start="top"))
+array_b.chain(Chain(list(range(1, 16, 2)), "drv", "bp", ["rmp%d" % k for k in range(1, 8)]))
+array_b.chain(Chain(list(range(16, 1, -2)), "drv", "bn", ["rmn%d" % k for k in range(1, 8)]))
 
 # Metal4 trunks down to the channel, between strips
 trunk_x = {
-    "drv_a": array_a.between(2),
-    "x": array_a.between(8),
-    "drv_b": array_b.between(8),
-    "bp": array_b.between(0),
-    "bn": array_b.between(16),
+    "lp4": array_a.between(3),
+    "drv_a": array_a.between(8),
+    "x": array_a.between(27),
+    "ln4": array_a.between(32),
+    "bn": array_b.between(2),
+    "bp": array_b.between(14),
 }
+# drv comes down from array B through the Miller capacitor's bottom plate
+miller = cap_left["xcc"] + MIM["xcc"] / 2
+trunk_x["drv_b"] = min((array_b.between(k) for k in range(3, 13)), key=lambda x: abs(x - miller))
 input_end = array_a.left - 3.6
-tracks_a, floor_a = array_a.route("bottom", {"x": [trunk_x["x"]], "drv": [trunk_x["drv_a"]],
+tracks_a, floor_a = array_a.route("bottom", {"lp4": [trunk_x["lp4"]], "x": [trunk_x["x"]], "ln4": [trunk_x["ln4"]],
                                              "inp": [input_end], "inn": [input_end]})
-_, ceiling_a = array_a.route("top", {})
+tracks_a_top, ceiling_a = array_a.route("top", {"drv": [trunk_x["drv_a"]]})
 tracks_b, floor_b = array_b.route("bottom", {"bn": [trunk_x["bn"]], "drv": [trunk_x["drv_b"]], "bp": [trunk_x["bp"]]})
 _, ceiling_b = array_b.route("top", {})
 array_floor = min(floor_a, floor_b)
 array_ceiling = max(ceiling_a, ceiling_b)
 
-# substrate tie columns either side of each array, joined by a Metal2 bar over the
-# top channels; the dummies' heads run into the nearest one
-column_x = [array_a.left - 1.6, array_a.heads[11]["bottom"].right + 0.6,
-            array_b.left - 1.6, array_b.heads[17]["bottom"].right + 0.6]
-column_length = [UNIT_A[1] + 1.0, UNIT_A[1] + 1.0, UNIT_B[1] + 1.0, UNIT_B[1] + 1.0]
+# substrate tie columns left of A, between the arrays and right of B, joined by a
+# Metal2 bar over the top channels; the dummies' heads run into the nearest one
+column_x = [array_a.left - 1.6, (array_a.x(34) + array_b.x(0)) / 2 - 0.5, array_b.heads[17]["bottom"].right + 0.6]
 columns = []
-for x, length in zip(column_x, column_length):
-    tie = block.device("ptap1", x, -0.5, w="1u", l="%gu" % length)
+for x in column_x:
+    tie = block.device("ptap1", x, -0.5, w="1u", l="%gu" % (UNIT_A[1] + 1.0))
     columns.append(block.shapes_of(tie, "Metal1")[0])
-for array, index, column in ((array_a, 0, columns[0]), (array_a, 11, columns[1]),
-                             (array_b, 0, columns[2]), (array_b, 17, columns[3])):
+for array, index, column in ((array_a, 0, columns[0]), (array_a, 34, columns[1]),
+                             (array_b, 0, columns[1]), (array_b, 17, columns[2])):
     for head in array.heads[index].values():
         block.rect("Metal1", min(head.left, column.right - 0.1), head.bottom, max(head.right, column.left + 0.1), head.top)
 for column in columns:
     block.rect("Metal1", column.left, column.top - 0.1, column.right, array_ceiling + 0.6)
     block.vias(column.center().x, array_ceiling + 0.45, 1, 2)
-block.rect("Metal2", columns[0].left, array_ceiling + 0.3, columns[-1].right, array_ceiling + 0.6)
+block.rect("Metal2", columns[0].left, array_ceiling + 0.3, columns[2].right, array_ceiling + 0.6)
 
 block.top = top
 
@@ -379,22 +379,35 @@ def join(net, x):
 
 for name, x in trunk_x.items():
     join(name.split("_")[0], x)
-join("o1", tab_x)
-join("drv", plate_x)
+for name, net in cap_top.items():
+    join(net, tab_x[name])
+
+# delay resistors under the lower row, rhigh on its side
+delay_heads = {}
+for (near, far), (x, y) in zip((("intd", "int"), ("intbd", "intb")), ((8.0, -4.2), (10.0, -5.8))):
+    instance = block.device("rhigh", 0, 0, rotation=1, w="0.5u", l="17u", b=0)
+    heads = sorted(block.shapes_of(instance, "Metal1"), key=lambda b: b.left)
+    move(instance, x - heads[0].center().x, y - heads[0].center().y)
+    heads = sorted(block.shapes_of(instance, "Metal1"), key=lambda b: b.left)
+    delay_heads[near] = heads[0].center()
+    delay_heads[far] = heads[-1].center()
+for net, point in delay_heads.items():
+    join(net, point.x)
 
 # port ends
 cell_left = min(min(d.active.left for d in lower + upper) - 2.0, column_x[0] - 2.5)
-cell_right = max(rows_right, column_x[-1] + 1.0, cap_left + MIM) + 3.0
+cell_right = max(max(d.active.right for d in lower + upper), column_x[2] + 1.0, cap_left["xcc"] + MIM["xcc"]) + 3.0
 PORT_SIDE = {"vcm": "left", "sump": "left", "sumn": "right", "int": "right", "intb": "right", "nb1": "right"}
 for net, side in PORT_SIDE.items():
     join(net, cell_left if side == "left" else cell_right)
 
 
 # channel
-# Every net has one Metal3 track. The amplifier's input x keeps the two tracks
-# either side free over its span.
-CLEARANCE = {"x": 2}
-ORDER = ["x", "vcm", "o1", "o1a", "tail", "drv", "sk", "nb1", "bp", "bn", "mp", "mn", "sump", "sumn", "int", "intb"]
+# Every net has one Metal3 track. The high-impedance nodes keep the tracks
+# either side free over their span.
+CLEARANCE = {"x": 2, "g1": 1, "nz": 1, "nr": 1}
+ORDER = ["x", "g1", "nz", "nr", "vcm", "o1", "o1a", "tail", "tailz", "drv", "sk", "nb1",
+         "lp4", "ln4", "bp", "bn", "mp", "mn", "sump", "sumn", "int", "intb", "intd", "intbd"]
 spans = {}
 for device in lower + upper:
     for net, x in device.risers():
@@ -402,8 +415,8 @@ for device in lower + upper:
 for net, xs in joins.items():
     spans.setdefault(net, []).extend(xs)
 spans = {net: (min(xs), max(xs)) for net, xs in spans.items()}
-if set(spans) != set(ORDER):
-    raise LayoutError("channel nets %s against the track order %s" % (sorted(spans), sorted(ORDER)))
+if set(spans) - set(ORDER):
+    raise LayoutError("no track order for %s" % sorted(set(spans) - set(ORDER)))
 
 used = []
 reserved = []
@@ -413,28 +426,32 @@ def clear(table, index, start, end):
     return index < 0 or index >= len(table) or all(end + PITCH < a or b + PITCH < start for a, b in table[index])
 
 
-# bp and bn share one track, end to end, so that the same tracks run beside both.
-SHARED = {"bp": ["bp", "bn"], "bn": []}
+# nz and nr take two neighbouring tracks as one net of two tracks, so that
+# whatever runs beside the pair reaches both alike.
 track = {}
 for net in ORDER:
-    names = SHARED.get(net, [net])
-    if not names:
+    if net == "nr":
         continue
+    names = ["nz", "nr"] if net == "nz" else [net]
+    start = min(spans[name][0] for name in names)
+    end = max(spans[name][1] for name in names)
+    width = len(names)
     clearance = CLEARANCE.get(net, 0)
-    around = [-step for step in range(1, clearance + 1)] + [step for step in range(1, clearance + 1)]
+    around = [-step for step in range(1, clearance + 1)] + [width - 1 + step for step in range(1, clearance + 1)]
     index = 0
-    while not all(clear(used, index, *spans[name]) and clear(reserved, index, *spans[name])
-                  and all(clear(used, index + step, *spans[name]) for step in around) for name in names):
+    while not (all(clear(used, index + k, start, end) and clear(reserved, index + k, start, end) for k in range(width))
+               and all(clear(used, index + step, start, end) for step in around)):
         index += 1
-    while len(used) <= index + clearance + 1:
+    while len(used) <= index + width + clearance + 1:
         used.append([])
         reserved.append([])
-    for name in names:
-        used[index].append(spans[name])
-        track[name] = index
-        for step in around:
-            if index + step >= 0:
-                reserved[index + step].append(spans[name])
+    for k, name in enumerate(names):
+        used[index + k].append((start, end))
+        track[name] = index + k
+        spans[name] = (start, end)
+    for step in around:
+        if index + step >= 0:
+            reserved[index + step].append((start, end))
 
 
 # heights
@@ -574,30 +591,41 @@ block.rect("NWell", well_left - 0.2, min(d.active.bottom for d in upper) - 0.9, 
 # arrays over the upper rail, trunks down from their channels
 array_y = upper_rail[1] + 3.0 - array_floor
 top.insert(pya.CellInstArray(arrays.cell_index(), pya.Trans(0, int(round(array_y * 1000)))))
-down = {"x": tracks_a["x"], "drv_a": tracks_a["drv"], "drv_b": tracks_b["drv"], "bn": tracks_b["bn"],
-        "bp": tracks_b["bp"]}
+down = {"lp4": tracks_a["lp4"], "x": tracks_a["x"], "ln4": tracks_a["ln4"], "drv_a": tracks_a_top["drv"],
+        "bn": tracks_b["bn"], "drv_b": tracks_b["drv"], "bp": tracks_b["bp"]}
 for name, y in down.items():
     net = name.split("_")[0]
     block.vias(trunk_x[name], array_y + y, 2, 4)
     land(net, trunk_x[name], 4)
     trunk(net, trunk_x[name], array_y + y, track_y[net])
 
-# Miller capacitor
-# The arrays stand over the rows too, so the capacitor must stay right of them.
-cap_bottom = LOW_RAIL[0] - 0.3
-if cap_bottom + MIM > array_y + array_floor and tab_x - 1.0 < columns[-1].right:
-    raise LayoutError("the Miller capacitor meets the resistor arrays")
-y = track_y["o1"]
-if not cap_bottom + 1.0 < y < cap_bottom + MIM - 1.0:
-    raise LayoutError("the o1 track misses the Miller capacitor")
-block.capacitor(cap_left, cap_bottom, MIM)
-block.rect("TopMetal1", tab_x - 0.63, y - 0.82, cap_left + 2.0, y + 0.82)
-block.pad("TopVia1", tab_x, y, 0.42)
-block.pad("Metal5", tab_x, y, 0.62)
-land("o1", tab_x, 5)
-trunk("o1", tab_x, y - 0.3, y + 0.3)
-land("drv", plate_x, 5)
-trunk("drv", plate_x, track_y["drv"] - 0.3, track_y["drv"] + 0.3)
+# delay resistors up to the channel
+for net, point in delay_heads.items():
+    block.vias(point.x, point.y, 1, 4)
+    land(net, point.x, 4)
+    trunk(net, point.x, point.y, track_y[net])
+
+# capacitors
+for name, size in MIM.items():
+    left = cap_left[name]
+    bottom = LOW_RAIL[0] - 0.3
+    block.capacitor(left, bottom, size)
+    x, y = tab_x[name], track_y[cap_top[name]]
+    if not bottom + 1.0 < y < bottom + size - 1.0:
+        raise LayoutError("%s: the %s track misses the capacitor" % (name, cap_top[name]))
+    if tab_side[name] == "right":
+        block.rect("TopMetal1", left + size - 2.0, y - 0.82, x + 0.63, y + 0.82)
+    else:
+        block.rect("TopMetal1", x - 0.63, y - 0.82, left + 2.0, y + 0.82)
+    block.pad("TopVia1", x, y, 0.42)
+    block.pad("Metal5", x, y, 0.62)
+    land(cap_top[name], x, 5)
+    trunk(cap_top[name], x, y - 0.3, y + 0.3)
+for name in ("xcn", "xcr"):
+    x, y = cap_left[name] + MIM[name] / 2, sum(LOW_RAIL) / 2
+    block.vias(x, y, 1, 5)
+    trunk("vss", x, y - 0.3, y + 0.3)
+block.vias(trunk_x["drv_b"], track_y["drv"], 4, 5)
 
 # Metal3 pads on one track closer than a pitch are joined, so that no notch is left.
 for net, xs in landings.items():
@@ -608,7 +636,7 @@ for net, xs in landings.items():
             block.rect("Metal3", a - 0.145, y - 0.145, b + 0.145, y + 0.145)
 
 # outer tie columns down to the lower rail
-for column in (columns[0], columns[-1]):
+for column in (columns[0], columns[2]):
     x, y = column.center().x, array_y + column.bottom + 0.5
     block.vias(x, y, 1, 4)
     block.vias(x, sum(LOW_RAIL) / 2, 1, 4)
