@@ -19,10 +19,15 @@ module tidslope_activity_tb;
     logic [10:0] code;
     logic done, ovr;
 
+    logic clk_steer;
+
+    // The cell models have no delay, so the delay line's output would rise in the same time
+    // step as clk. The testbench gives clk_steer the delay instead and leaves clk_late open.
     always #250 clk = !clk;
+    assign #5 clk_steer = clk;
 
     tidslope_ctrl dut (
-        .clk, .rst_n, .start, .zcd,
+        .clk, .clk_line(clk), .clk_late(), .clk_steer, .rst_n, .start, .zcd,
         .clr, .azs, .azg, .integ, .ph1, .ph2,
         .rp, .rn, .rz, .tp, .tn, .tz,
         .code, .done, .ovr

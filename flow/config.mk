@@ -16,6 +16,7 @@ export CORE_AREA = 20 20 140 140
 export PLACE_DENSITY = 0.55
 export MAKE_TRACKS = $(FLOW_DESIGN_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DESIGN_DIR)/fastroute.tcl
+export FOOTPRINT_TCL = $(FLOW_DESIGN_DIR)/keep_delay.tcl
 
 # both Liberty corners in every repair
 export CORNERS = slow fast

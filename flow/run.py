@@ -31,6 +31,7 @@ STA_KEYS = (
     "max_fanout_violations",
     "unrouted_nets",
     "unregistered_steering",
+    "extra_detector_samplers",
 )
 COUNT_KEYS = STA_KEYS[2:]
 
@@ -87,6 +88,7 @@ def combine_corners(summaries):
         # the same layout at every corner, so the worst rather than the sum
         "unrouted_nets": max(int(item["unrouted_nets"]) for item in summaries),
         "unregistered_steering": max(int(item["unregistered_steering"]) for item in summaries),
+        "extra_detector_samplers": max(int(item["extra_detector_samplers"]) for item in summaries),
     }
 
 
@@ -273,7 +275,7 @@ def main():
     (work / "flow").mkdir(parents=True)
     (work / "rtl").mkdir()
     (work / "model").mkdir()
-    for name in ("config.mk", "constraint.sdc", "tracks.tcl", "fastroute.tcl", "phase_gates.tcl", "sta.tcl",
+    for name in ("config.mk", "constraint.sdc", "tracks.tcl", "fastroute.tcl", "keep_delay.tcl", "phase_gates.tcl", "sta.tcl",
                  "power.tcl", "routed.tcl", "activity_tb.sv"):
         shutil.copy(ROOT / "flow" / name, work / "flow" / name)
     shutil.copy(ROOT / "rtl" / f"{DESIGN}.sv", work / "rtl" / f"{DESIGN}.sv")
@@ -354,6 +356,7 @@ def main():
         "antenna_nets": antenna,
         "unrouted_nets": timing["unrouted_nets"],
         "unregistered_steering": timing["unregistered_steering"],
+        "extra_detector_samplers": timing["extra_detector_samplers"],
         "max_slew": timing["max_slew"],
         "max_capacitance": timing["max_capacitance"],
         "max_fanout": timing["max_fanout"],

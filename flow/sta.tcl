@@ -29,6 +29,20 @@ foreach port {rp rn rz tp tn tz} {
   }
 }
 
+# The detector's output must reach one flip-flop (zff) and nothing else. Two flip-flops
+# sampling it could disagree at a flip on the clock edge and split the steering.
+set samplers 0
+foreach path [find_timing_paths -from [get_ports zcd] -path_delay max -group_path_count 1000 \
+                  -endpoint_path_count 1] {
+  set pin [get_property $path endpoint]
+  if { [get_property $pin is_port] } {
+    continue
+  }
+  puts "detector sampled by [get_full_name $pin]"
+  incr samplers
+}
+set extra_samplers [expr {$samplers - 1}]
+
 # Signal nets with two or more pins and no wire are unrouted.
 set unrouted 0
 foreach net [[ord::get_db_block] getNets] {
@@ -51,5 +65,6 @@ puts $summary "max_capacitance_violations [sta::max_capacitance_violation_count]
 puts $summary "max_fanout_violations [sta::max_fanout_violation_count]"
 puts $summary "unrouted_nets $unrouted"
 puts $summary "unregistered_steering $unregistered"
+puts $summary "extra_detector_samplers $extra_samplers"
 close $summary
 exit 0

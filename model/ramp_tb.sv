@@ -31,8 +31,10 @@ module ramp_tb #(
     logic done, ovr;
     real vin = VIN_START;
 
+    logic clk_late;
+
     tidslope_ctrl ctrl (
-        .clk, .rst_n, .start, .zcd,
+        .clk, .clk_line(clk), .clk_late, .clk_steer(clk_late), .rst_n, .start, .zcd,
         .clr, .azs, .azg, .integ, .ph1, .ph2,
         .rp, .rn, .rz, .tp, .tn, .tz,
         .code, .done, .ovr

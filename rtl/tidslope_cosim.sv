@@ -7,8 +7,14 @@ module tidslope_cosim (
     output logic [24:0] outputs     // ovr done code[10:0] tz tn tp rz rn rp ph2 ph1 integ azg azs clr
 );
 
+    // The delay line's output comes back as the steering clock, as at the top level.
+    logic clk_late;
+
     tidslope_ctrl ctrl (
         .clk   (inputs[0]),
+        .clk_line  (inputs[0]),
+        .clk_late  (clk_late),
+        .clk_steer (clk_late),
         .rst_n (inputs[1]),
         .start (inputs[2]),
         .zcd   (inputs[3]),

@@ -1,17 +1,23 @@
 // tidslope conversion state machine.
 // A conversion auto-zeroes the integrator for two clocks, integrates the input for 32,
 // then ramps down with the coarse reference until the detector flips and back up with the
-// fine reference until it flips back, giving the magnitude 32 Nc - Nf. Each steering line
-// is a flip-flop loaded with the ramp decode of the next state, detector sample included, so
-// a ramp stops at the first edge that sees the flip and the state follows a clock later.
+// fine reference until it flips back, giving the magnitude 32 Nc - Nf. The detector is
+// sampled by zff alone. Each steering line is a flip-flop on clk_steer, which the top level
+// takes from clk_late, the output of a delay line that it feeds with clk on clk_line. It
+// loads the ramp decode of the registers the rising edge has just settled, so a ramp stops a
+// few ns after the first edge that sees the flip.
 
 `timescale 1ns / 1ps
 
 module tidslope_ctrl #(
     parameter int NEG_SHIFT = 1,     // k, set from the detector's fine delay
-    parameter int WARMUP = 32        // idle clocks after reset before start is taken
+    parameter int WARMUP = 32,       // idle clocks after reset before start is taken
+    parameter real STEER_DELAY_NS = 5.0  // the delay line in simulation, about its typical delay
 ) (
     input  logic        clk,
+    input  logic        clk_line,
+    output logic        clk_late,
+    input  logic        clk_steer,
     input  logic        rst_n,
     input  logic        start,
     input  logic        zcd,
@@ -72,7 +78,6 @@ module tidslope_ctrl #(
     endfunction
 
     logic sign_now, crossed, coarse_on, fine_on;
-    logic sign_now_next, coarse_on_next, fine_on_next;
 
     assign sign_now = first ? zff : sign;
     assign crossed = (zff != sign_now);
@@ -97,9 +102,8 @@ module tidslope_ctrl #(
         endcase
     end
 
-    // The counters and the sign follow the steering flip-flops, which hold the decode of the
-    // present registers, so the code counts the charge that was steered even after a split
-    // detector sample (below).
+    // The counters and the sign follow the steering flip-flops, so the code counts the charge
+    // that was steered.
     always_comb begin
         first_next = first;
         sign_next = sign;
@@ -120,17 +124,6 @@ module tidslope_ctrl #(
             fine_count_next = '0;
         end
     end
-
-    // The detector reaches the steering flip-flops through this decode as well as zff. If it
-    // flips inside the spread of those paths at an edge, or a sample goes metastable, the
-    // flip-flops can disagree for that one clock. If only zff disagrees, the state or the ramp
-    // ends a clock later and the code still counts the steered charge, so it moves by at most
-    // the one fine count of a tie at the edge. If the steering lines disagree among themselves,
-    // a current runs both ways or nowhere for that clock, which can move that conversion's
-    // code by up to one coarse clock (32 LSB). The next edge loads every line from a settled
-    // sample.
-    assign sign_now_next = first_next ? zcd : sign_next;
-    assign {coarse_on_next, fine_on_next} = decode(state_next, zcd, sign_now_next, coarse_count_next, fine_count_next);
 
     // result of the ramps
     logic signed [12:0] magnitude;
@@ -173,12 +166,6 @@ module tidslope_ctrl #(
             azs <= 1'b1;
             az_config <= 1'b1;
             integ <= 1'b0;
-            rp <= 1'b0;
-            rn <= 1'b0;
-            rz <= 1'b1;
-            tp <= 1'b0;
-            tn <= 1'b0;
-            tz <= 1'b1;
         end else begin
             zff <= zcd;
             state <= state_next;
@@ -197,14 +184,6 @@ module tidslope_ctrl #(
             coarse_count <= coarse_count_next;
             fine_count <= fine_count_next;
 
-            // A positive sign means v(outp) > v(outn): the coarse ramp goes "n", the fine ramp "p".
-            rp <= coarse_on_next && !sign_now_next;
-            rn <= coarse_on_next && sign_now_next;
-            rz <= !coarse_on_next;
-            tp <= (coarse_on_next && !sign_now_next) || (fine_on_next && sign_now_next);
-            tn <= (coarse_on_next && sign_now_next) || (fine_on_next && !sign_now_next);
-            tz <= !(coarse_on_next || fine_on_next);
-
             if (state_next == DONE) begin
                 code <= code_next;
                 ovr <= over_range;
@@ -215,6 +194,45 @@ module tidslope_ctrl #(
             azs <= (state_next == DONE) || (state_next == IDLE) || (state_next == AUTOZERO) || (state_next == CLEAR);
             az_config <= (state_next == DONE) || (state_next == IDLE) || (state_next == AUTOZERO) || (state_next == CLEAR);
             integ <= (state_next == INTEGRATE);
+        end
+    end
+
+    // Steering clock delay line
+    // Eighteen of the kit's longest delay cells from clk_line, a second pin for clk, so that
+    // the line is a data path that the clock tree leaves alone. The constraints hold clk_late
+    // between 4 and 14 ns behind clk_line at both Liberty corners.
+`ifdef SYNTHESIS
+    logic [18:0] delay_taps;
+
+    assign delay_taps[0] = clk_line;
+    for (genvar i = 1; i < 19; i++) begin : delay_line
+        sg13g2_dlygate4sd3_1 stage (.A(delay_taps[i - 1]), .X(delay_taps[i]));
+    end
+    assign clk_late = delay_taps[18];
+`else
+    assign #(STEER_DELAY_NS) clk_late = clk_line;
+`endif
+
+    // Steering lines
+    // clk_steer rises after every register on clk has settled (the constraints give the
+    // margin), so all six lines load one settled decode and can't split on a detector flip
+    // at the edge. A positive sign means v(outp) > v(outn): the coarse ramp goes "n" and the
+    // fine ramp "p".
+    always_ff @(posedge clk_steer or negedge rst_n) begin
+        if (!rst_n) begin
+            rp <= 1'b0;
+            rn <= 1'b0;
+            rz <= 1'b1;
+            tp <= 1'b0;
+            tn <= 1'b0;
+            tz <= 1'b1;
+        end else begin
+            rp <= coarse_on && !sign_now;
+            rn <= coarse_on && sign_now;
+            rz <= !coarse_on;
+            tp <= (coarse_on && !sign_now) || (fine_on && sign_now);
+            tn <= (coarse_on && sign_now) || (fine_on && !sign_now);
+            tz <= !(coarse_on || fine_on);
         end
     end
 

@@ -11,12 +11,13 @@ module tidslope_ctrl_reset_tb;
     logic rst_n = 1'bx;
     logic start = 1'bx;
     logic zcd = 1'bx;
+    logic clk_late;
     logic clr, azs, azg, integ, ph1, ph2, rp, rn, rz, tp, tn, tz;
     logic [10:0] code;
     logic done, ovr;
 
     tidslope_ctrl dut (
-        .clk, .rst_n, .start, .zcd,
+        .clk, .clk_line(clk), .clk_late, .clk_steer(clk_late), .rst_n, .start, .zcd,
         .clr, .azs, .azg, .integ, .ph1, .ph2,
         .rp, .rn, .rz, .tp, .tn, .tz,
         .code, .done, .ovr

@@ -10,6 +10,8 @@ module tidslope_ctrl_tb;
     localparam real RATIO = 0.03125;
     localparam real TD_COARSE = 10e-9;
     localparam real TD_FINE = 40e-9;
+    // the delay line's delay in the RTL
+    localparam real STEER_DELAY = 5e-9;
     // A gain of 1e6 leaves a settling error under 0.001 LSB at full scale and keeps the
     // model's exponential well conditioned, where 1e12 would cancel away its last digits.
     localparam real OTA_GAIN = 1e6;
@@ -37,10 +39,12 @@ module tidslope_ctrl_tb;
     logic [10:0] code;
     logic done, ovr;
 
+    logic clk_late;
+
     always #250 clk = !clk;
 
-    tidslope_ctrl #(.NEG_SHIFT(NEG_SHIFT)) dut (
-        .clk, .rst_n, .start, .zcd,
+    tidslope_ctrl #(.NEG_SHIFT(NEG_SHIFT), .STEER_DELAY_NS(STEER_DELAY * 1e9)) dut (
+        .clk, .clk_line(clk), .clk_late, .clk_steer(clk_late), .rst_n, .start, .zcd,
         .clr, .azs, .azg, .integ, .ph1, .ph2,
         .rp, .rn, .rz, .tp, .tn, .tz,
         .code, .done, .ovr
@@ -76,8 +80,9 @@ module tidslope_ctrl_tb;
     always @(posedge clk) cycle <= cycle + 1;
 
     // Expected result of one conversion. The state machine samples zcd at every rising edge
-    // and the steering follows that flip-flop at once, so a ramp runs until the first edge
-    // after the detector's flip. Between control edges dv/dt = s - k v, with k from the
+    // and the steering lines follow on clk_steer, so a ramp runs from STEER_DELAY after one
+    // edge to STEER_DELAY after the first edge that sees the detector's flip, and the delay
+    // adds to the detector's. Between control edges dv/dt = s - k v, with k from the
     // finite OTA gain, so the time from u to zero against a slope s is ln(1 + u k / s) / k.
     // At these settings the magnitude comes out as floor(|x| - td_f/T) for x in LSB, and the
     // coarse delay drops out. margin is the distance in LSB from the nearest input that puts
@@ -109,7 +114,7 @@ module tidslope_ctrl_tb;
         margin = u / (SLOPE * PERIOD / 32.0);
 
         // coarse ramp, counted up to the 33rd edge
-        flip = time_to_zero(u, SLOPE, k) + TD_COARSE;
+        flip = time_to_zero(u, SLOPE, k) + TD_COARSE + STEER_DELAY;
         coarse = $rtoi($floor(flip / PERIOD)) + 1;
         if (32.0 * distance_to_edge(flip) < margin)
             margin = 32.0 * distance_to_edge(flip);
@@ -132,7 +137,7 @@ module tidslope_ctrl_tb;
         end else begin
             t_edge = coarse * PERIOD;
             overshoot = SLOPE / k - (u + SLOPE / k) * $exp(-k * t_edge);
-            flip = time_to_zero(overshoot, RATIO * SLOPE, k) + TD_FINE;
+            flip = time_to_zero(overshoot, RATIO * SLOPE, k) + TD_FINE + STEER_DELAY;
             fine = $rtoi($floor(flip / PERIOD)) + 1;
             if (fine > 36) begin
                 fine = 36;

@@ -10,7 +10,7 @@ flow_run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow_run)
 
 
-def summary(corner, setup, hold, slew=0, capacitance=0, fanout=0, unrouted=0, unregistered=0):
+def summary(corner, setup, hold, slew=0, capacitance=0, fanout=0, unrouted=0, unregistered=0, samplers=0):
     return (f"corner {corner}\n"
             f"setup_slack_ns {setup}\n"
             f"hold_slack_ns {hold}\n"
@@ -18,7 +18,8 @@ def summary(corner, setup, hold, slew=0, capacitance=0, fanout=0, unrouted=0, un
             f"max_capacitance_violations {capacitance}\n"
             f"max_fanout_violations {fanout}\n"
             f"unrouted_nets {unrouted}\n"
-            f"unregistered_steering {unregistered}\n")
+            f"unregistered_steering {unregistered}\n"
+            f"extra_detector_samplers {samplers}\n")
 
 
 DRC_REPORT = """violation type: Short
@@ -106,6 +107,19 @@ class Corners(unittest.TestCase):
         self.assertEqual(timing["max_fanout"], 4)
         self.assertEqual(timing["unrouted_nets"], 2)
         self.assertEqual(timing["unregistered_steering"], 1)
+
+    def test_extra_detector_samplers_kept(self):
+        timing = self.combine(summary("slow", "1", "1", samplers=2), summary("fast", "1", "1", samplers=2))
+        self.assertEqual(timing["extra_detector_samplers"], 2)
+
+    def test_detector_without_sampler_fails(self):
+        with self.assertRaises(flow_run.FlowError):
+            flow_run.parse_sta_summary(summary("slow", "1.0", "0.2", samplers=-1), "slow")
+
+    def test_summary_without_sampler_check_fails(self):
+        text = summary("slow", "1.0", "0.2").replace("extra_detector_samplers 0\n", "")
+        with self.assertRaises(flow_run.FlowError):
+            flow_run.parse_sta_summary(text, "slow")
 
     def test_summary_without_steering_check_fails(self):
         text = summary("slow", "1.0", "0.2").replace("unregistered_steering 0\n", "")
