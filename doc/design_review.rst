@@ -113,8 +113,9 @@ so and the pending list in ``signoff/pending`` holds it.
    * - DR-13
      - A registered steering output stops the coarse ramp a clock late.
      - lesser
-     - The steering flip-flops load the decode of the next state, detector sample included,
-       so a ramp still stops at the first edge that sees the flip (see DR-32).
+     - The steering flip-flops load, a few ns after the edge, the decode of the registers
+       that the edge has just settled, detector sample included, so a ramp still stops at
+       the first edge that sees the flip (see DR-32).
      - ``convert`` codes; the logic bench, whose expected codes stop each ramp at the
        first rising edge after the detector flips (row ``logic_bench``; its planted
        fault, the fine ramp stopped on the wrong detector level, must fail it).
@@ -244,7 +245,9 @@ so and the pending list in ``signoff/pending`` holds it.
        under 0.5 (62.5 ns at the 4 MHz clock), but the row ``detector_fine_delay`` allowed
        100 ns, so a detector between the two would pass and fold the transfer at zero.
      - lesser
-     - The row is tightened to 60 ns, with the shift as its reason.
+     - The row is tightened to 60 ns, with the shift as its reason, and to 48 ns since the
+       steering lines follow clk_steer, whose delay of up to 14 ns adds to the detector's
+       (DR-32).
      - ``detector`` at every corner (row ``detector_fine_delay``, worst 44.6 ns at slow in
        the CI run of commit 65b7f2f).
    * - DR-32
@@ -253,18 +256,21 @@ so and the pending list in ``signoff/pending`` holds it.
        the wrong polarity into the summing node for a moment. d_cosim and static timing
        can't show it.
      - lesser
-     - Each steering line is its own flip-flop, loaded on the same edge with the decode of
-       the next state and the detector sample, so every line changes exactly when it did
-       before, and the counters and the sign follow these flip-flops. The detector now
-       reaches seven flip-flops through logic. A flip inside the spread of their input paths
-       can split the steering lines for one clock, which moves that conversion's code by up
-       to 32 LSB, where the decoded lines' glitch was a fraction of a nanosecond of 1 uA.
-       That rate is not measured, and the choice between the two designs is open
-       (``signoff/pending``).
-     - The logic bench with unchanged expected codes and its planted fault (row
-       ``logic_bench``); the reset test (row ``logic_reset``); the flow's check that every
-       steering port comes from a flip-flop through buffers or inverters only (row
-       ``flow_violations``); ``convert`` codes.
+     - Each steering line is its own flip-flop, and the counters and the sign follow these
+       flip-flops. Loading them on the clock edge with the decode of the next state made the
+       detector reach seven flip-flops through paths of 0.93 to 1.50 ns (slow Liberty), so a
+       flip in that spread could split the lines for one clock and move that conversion by up
+       to 32 LSB, about 2 conversions in 1000. The detector is now sampled by zff alone, and
+       the steering flip-flops run on clk_steer, clk behind a delay line of 18 of the kit's
+       delay cells in the state machine (4.2 to 11.3 ns over the Liberty corners). They load
+       the decode of the registers that the edge has just settled, so every line changes once,
+       a few ns after its edge in the conversion table, and all six take one sample.
+     - The flow's count of flip-flops that the detector reaches besides zff, its check that
+       every steering port comes from a flip-flop, and its timing of the paths into the
+       steering flip-flops against 4 ns and of the line against 4 and 14 ns (rows
+       ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack``); the logic bench with the
+       line's delay in its expected codes and its planted fault (row ``logic_bench``); the
+       reset test (row ``logic_reset``); ``convert`` codes.
    * - DR-33
      - The supply-current row reads i(vsup) alone while the state machine runs in d_cosim
        and draws nothing.
@@ -296,8 +302,9 @@ so and the pending list in ``signoff/pending`` holds it.
        to 5 mV over Integrate in 10 mismatch samples, against the 3 mV budget, and a larger
        input pair or wider resistors did not reach it.
      - lesser
-     - An amplifier that stores its offset while int is low met the budget (0.95 mV) but
-       gave the drifted-start conversion 14 LSB at slow, so it was not kept and the row is
-       listed in ``signoff/pending``. That design came from the open row, not from a review.
+     - The amplifier stores its offset while int is low. Its first version gave the
+       drifted-start conversion 14 LSB at slow, because the storage pair and the sensing
+       pair shared one tail and a large stored error took the sensing pair's current. Each
+       pair now has its own tail. That design came from the open row, not from a review.
      - ``cmloop`` over 10 samples at typical (row ``cmcancel_drift_mismatch``); ``drift``
        at every corner (row ``drifted_start``).

@@ -46,7 +46,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Junction areas in the wrong unit.** Areas written as `as=1.5u` are 1.5e-6 m2, and the detector crawled with delays near 100 us. Areas are written in p (um2).
 
-**Resistor ratio behind a stored offset.** The notes from here to the end of this section are of the offset-storing canceller, which was not kept (Open rows). With the canceller's offset stored (first attempt, `cmloop --samples 10`), x agreed with vcm within 0.2 mV in every sample, yet drv moved up to 2.2 mV beyond twice that error and the worst drift read 3.72 mV (sample 7). The rest of the spread was the Rf/Rs ratio of the rhigh units, about 0.7% sigma. The sense and feedback network is now 25 rppd units of 100 kOhm, whose ratio spreads by under 0.1%.
+**Resistor ratio behind a stored offset.** The notes from here to the end of this section are of the canceller that stores its amplifier's offset while int is low, which is the design now drawn. With the canceller's offset stored (first attempt, `cmloop --samples 10`), x agreed with vcm within 0.2 mV in every sample, yet drv moved up to 2.2 mV beyond twice that error and the worst drift read 3.72 mV (sample 7). The rest of the spread was the Rf/Rs ratio of the rhigh units, about 0.7% sigma. The sense and feedback network is now 25 rppd units of 100 kOhm, whose ratio spreads by under 0.1%.
 
 **Load step between the rest and Integrate.** The matched pair draws 2 (drv - vcm)/400 kOhm only during Integrate, so the stored state missed the second stage's answer to that current. With a first-stage gain near 16, the 0.5 uA step at vcm +- 0.1 V moved x by about 0.5 mV (first attempt, typical). A 400 kOhm path from each end of the pair to its input keeps that load while int is low, and the drift at typical fell from 2.17 to 0.69 mV in a screening run.
 
@@ -57,6 +57,10 @@ Each entry is a failure met while building the design, with its cause and the fi
 **Storage nodes coupled unequally in the first layout.** With the first canceller layout extracted, the drift read 2.84, 2.46 and 3.58 mV and x sat 1.3 mV above vcm. The extraction showed 0.85 fF from intb to nz against 0.08 fF to nr, from the gate contacts around the nz switch. The nz and nr switches are now mirror images with both gate contacts on the storage side and their tracks side by side, which read 0.64, 0.84 and 0.97 mV.
 
 **Storage nodes without a dc path in the loop benches.** With int high an operating point leaves nz and nr wherever leakage puts them, so an ac case would measure another circuit. Both loop benches of the canceller take the storage levels from an operating point with int low and hold them through 1 GOhm, and a storage node missing from the netlist voids the run (checked on a copy with nz renamed).
+
+**Drifted start with the offset stored.** At slow, after the drifted start of the drift bench, vcm was still settling at the first rising int edge. The integrator's output common mode recovered from cmc at the supply over about 28 us and, through the integrating capacitors, swung vcm between 0.24 and 0.95 V, so at 23 us vcm was falling at about 65 mV/us. The storage loop lagged by 25 mV, so nz and nr were held 25 mV apart and 80 mV above the vcm that the sensing pair later saw. On the tail they shared, the storage pair took nearly all the current in weak inversion, drv ran to 0.07 V, and the summing nodes' common mode fell to 0.33 V through the ramps: the conversion read 588 against 575 (`signoff sim signoff/tidslope.toml drift --corner slow --schematic`). The earlier canceller has no memory and simply followed vcm. Each pair now has its own 0.5 uA tail, so a stored error can't starve the sensing pair, and the same run reads 575 twice. With the canceller drawn, the drift bench reads 0, 1 and 0 LSB at typical, slow and fast, and at slow 41.8 mV is still stored at the first edge, so the 1 LSB there is the whole margin of the row.
+
+**Pair ends coupled unequally to int.** In a drawing of the earlier canceller (not kept) bp left the pair's array at one end and bn ran beside the int track across the second stage, which gave 7.0 fF from int to bn against 2.1 fF to bp in the merged extraction. The array moved midway between the two T-switch groups with mirror-image routes (4.41 and 4.48 fF). The nominal drift did not change.
 
 ## Top level
 
@@ -122,7 +126,11 @@ The idle clocks are the state machine's own wait (WARMUP = 32), which the decks 
 
 **Fine overflow without a flag.** With the detector held after the coarse flip, the earlier state machine ended the fine ramp at its 36-clock limit and latched 32 Nc - 36 with ovr low: the new stuck-detector cases of the logic testbench read, for example, code 476 with ovr 0 where 1023 with ovr 1 is expected, and one read -4 at +3.5 LSB (`python3 benches/logic.py` on the earlier RTL with the new testbench). ovr is now also set when the fine ramp ends without the flip back, and the code is clamped.
 
-**Steering lines split by a detector flip at the edge.** With each steering line a flip-flop of its own, the detector reaches zff and the six steering flip-flops through logic. Stress runs that shifted zff's sample against the steering flip-flops (Icarus, throwaway benches beside the testbench) gave errors of +-33 LSB while the counters still followed zff, because the count and the steered charge then disagreed. The counters and the sign now follow the steering flip-flops, and the same runs read the exact code apart from the one count of a tie, with zff shifted by up to 400 ns. A flip inside the spread of the six flip-flops' own input paths can still split the steering lines from each other for one clock, which those runs show as +-31 LSB in that conversion. The rate depends on that spread, which neither d_cosim nor these runs measure, so the choice against the decoded lines of the earlier design is listed as open.
+**Steering lines split by a detector flip at the edge.** With each steering line a flip-flop of its own that loaded the next state's decode on the rising edge, the detector reached zff and the six steering flip-flops through logic. Stress runs that shifted zff's sample against the steering flip-flops (Icarus, throwaway benches beside the testbench) gave errors of +-33 LSB while the counters still followed zff, so the counters and the sign were made to follow the steering flip-flops. A flip inside the spread of the seven flip-flops' own input paths could still split the lines from each other for one clock and move that conversion by up to 32 LSB. On the routed netlist the detector reached them through 0.93 to 1.50 ns at the slow Liberty corner, a window of about 0.57 ns at each of the two flips of a conversion, or about 2 conversions in 1000 at 2 MHz (OpenSTA on the flow's result, `report_checks -from zcd` to each flip-flop, throwaway script). The detector is now sampled by zff alone. The steering flip-flops load the decode of the settled registers on clk_steer, which is clk behind a delay line, so all six take the same sample. The flow counts the flip-flops that the detector reaches.
+
+**Delay line in the top level's netlist.** The first delay line was fifteen of the kit's delay cells in the top level's netlist, between the clock buffer and a fifth input of d_cosim. Every convert run then stopped on a too-small timestep 0.6 ns into a clock edge (at 7.5 us of the supply ramp at typical, under all three solver settings). Three cells in the line stopped it too, and one buffer did not. Wire loads on the line's nodes, another solver method, no KLU, a buffer of its own for the line and a clock that started only once the supply was up all stopped at the same kind of edge. The line is now part of the state machine, where the flow builds it from the same cells and times it, and d_cosim runs it as the RTL's 5 ns delay.
+
+**Clock tree against the delay line.** With the line fed from clk, the clock tree took it for part of the clock network. The flow first removed its buffers, and once they were kept it failed on trying to move their inputs (ODB-0370 at the clock tree). The line now takes clk from a pin of its own, clk_line, which the top level ties to clk, so it is a data path that the clock tree leaves alone. With fifteen cells it gave 3.65 ns at the fast Liberty corner against the 4 ns that the constraints give the steering flip-flops, so it has eighteen (4.18 to 4.72 ns at fast, 9.64 to 11.27 ns at slow).
 
 ## Open rows
 
@@ -167,4 +175,4 @@ An amplifier that stores its offset was tried next (Detector, input resistors an
 | 1 | Nulling pair, 1 pF storage, the matched pair simply cut off at rest, rhigh network, Miller capacitor 1.2 pF | 3.72 mV (sample 7) | 2.17, 2.03, 3.09 mV | 45.2, 45.7, 46.7 deg | 17.04 pA |
 | 2 | rppd sense and feedback network, 400 kOhm load during the rest, 0.5 pF storage, phases delayed behind 50 kOhm | 1.04 mV (sample 3) | 0.77, 0.77, 1.31 mV | 53.2, 57.6, 49.1 deg | 17.04 pA |
 
-The second met the row: 0.947 mV worst of 10 on the schematic (`signoff sim signoff/tidslope.toml cmloop leakage --corner typ,slow,fast --samples 10`), and 0.97 mV with the drawn canceller extracted. It was drawn (DRC and LVS clean, 108.1 x 242.8 um) and went into the main configuration, where the CI run of commit bad5d4e failed two rows at slow that the earlier canceller meets. The drifted-start conversion read 588 against 574, 14 LSB against the project's 1 LSB, with the canceller's schematic as well as drawn, and with the earlier state machine too (`signoff sim signoff/tidslope.toml drift --corner slow` on copies of that commit), while the earlier canceller read 0 LSB. The loop bench found no operating point at slow with the drawn canceller, because with int high its storage nodes have no dc path there. The cause of the drifted start is not found, so the offset-storing design was not kept, and the row stays listed with 4.88 mV worst of 10 (sample 9) on the earlier design with the bias and the divider drawn. Its schematic, layout script and benches were committed on a work branch (work/cmcancel, commits f7f6082 and eaf2ef7), not on main.
+The second met the row: 0.947 mV worst of 10 on the schematic (`signoff sim signoff/tidslope.toml cmloop leakage --corner typ,slow,fast --samples 10`), and 0.97 mV with the drawn canceller extracted. It was drawn (DRC and LVS clean, 108.1 x 242.8 um) and went into the main configuration, where the CI run of commit bad5d4e failed two rows at slow that the earlier canceller meets. The drifted-start conversion read 588 against 574, 14 LSB against the project's 1 LSB, with the canceller's schematic as well as drawn, and with the earlier state machine too (`signoff sim signoff/tidslope.toml drift --corner slow` on copies of that commit), while the earlier canceller read 0 LSB. The loop bench found no operating point at slow with the drawn canceller, because with int high its storage nodes have no dc path there. The cause of the drifted start is not found, so the offset-storing design was not kept, and the row stays listed with 4.88 mV worst of 10 (sample 9) on the earlier design with the bias and the divider drawn. Its schematic, layout script and benches were committed on a work branch (work/cmcancel, commits f7f6082 and eaf2ef7). The cause was found later (Detector, input resistors and canceller, drifted start with the offset stored): the two input pairs shared one tail. With a tail for each pair the offset-storing canceller is the one now drawn, and the row reads 1.24 mV worst of 10 (sample 2, `signoff sim signoff/tidslope.toml cmloop --corner typ --samples 10` with the canceller drawn, before the steering clock and the auto-zero changes gave the samples new draws).
