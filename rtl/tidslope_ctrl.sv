@@ -66,6 +66,8 @@ module tidslope_ctrl #(
     logic       az_config;
     logic       az_early_open;
     logic       toggle;
+    logic       cmfb_quiet;
+    logic       ph1_enable, ph2_enable;
 
     // ramp decode, as {coarse on, fine on}
     function automatic logic [1:0] decode(input state_t phase, input logic detector, input logic ramp_sign,
@@ -248,14 +250,25 @@ module tidslope_ctrl #(
     assign azg = az_config && !az_early_open;
 
     // CMFB phases: high halves of alternate clocks
+    // Neither phase runs in the last auto-zero clock. A refresh or a share there kicks the
+    // output common mode in the half clock before the gate switches open, and the gates would
+    // store the differential part of that kick. Each phase gate takes one enable flip-flop, so
+    // the flow's gating check finds a two-input gate.
+    assign cmfb_quiet = (state == AUTOZERO) && (count == 6'(AZ_CLOCKS - 2));
+
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             toggle <= 1'b0;
-        else
+            ph1_enable <= 1'b1;
+            ph2_enable <= 1'b0;
+        end else begin
             toggle <= !toggle;
+            ph1_enable <= toggle && !cmfb_quiet;
+            ph2_enable <= !toggle && !cmfb_quiet;
+        end
     end
 
-    assign ph1 = clk && !toggle;
-    assign ph2 = clk && toggle;
+    assign ph1 = clk && ph1_enable;
+    assign ph2 = clk && ph2_enable;
 
 endmodule

@@ -46,7 +46,7 @@ Every phase starts on a rising clock edge.
 | Phase | Clocks | Action |
 |---|---|---|
 | Idle | any | Auto-zero configuration held, CMFB phases running |
-| Auto-zero | 2 | Begins at the edge that samples start. The gate-side switches open on the falling edge inside the second clock and the summing-node switches at its end |
+| Auto-zero | 2 | Begins at the edge that samples start. The gate-side switches open on the falling edge inside the second clock and the summing-node switches at its end. Neither CMFB phase runs in the second clock |
 | Integrate | 32 | Input resistors on inp and inn, canceller on. The detector's level at the closing edge is the sign |
 | Coarse | up to 33 | Itop against the sign until the first edge that finds the detector flipped |
 | Fine | up to 36 | Itop/32 the other way until the first edge that finds it flipped back |
