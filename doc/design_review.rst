@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan, and then fixed. A second review of the fixed plan added the
 cases DR-18 to DR-21, and the review of the first cut with its layout added DR-22
 to DR-27. DR-28 and DR-29 are serious cases met later, the second one found by the
-model's block runs. DR-30 to DR-35 come from a review of the built converter, and DR-36 from an open row. Each row
+model's block runs. DR-30 to DR-35 come from a review of the built converter, and DR-36 and DR-37 from open rows. Each row
 gives the failing case, the fix that the design carries and the test or run that covers it. Where that test belongs to later work, the row says
 so and the pending list in ``signoff/pending`` holds it.
 
@@ -308,3 +308,14 @@ so and the pending list in ``signoff/pending`` holds it.
        pair now has its own tail. That design came from the open row, not from a review.
      - ``cmloop`` over 10 samples at typical (row ``cmcancel_drift_mismatch``); ``drift``
        at every corner (row ``drifted_start``).
+   * - DR-37
+     - The gate-side auto-zero switches open on a falling edge, which ends a CMFB phase, so
+       the CMFB's share kicked the output common mode as the gates let go and the gates
+       stored its differential part, up to 82 uV at the summing nodes in 40 samples against
+       the 50 uV budget.
+     - lesser
+     - Neither CMFB phase runs in the last auto-zero clock. Each phase gate takes an enable
+       flip-flop on the falling edge, so the gates stay two-input clock gates.
+     - ``ratio`` over 40 samples at typical (row ``autozero_residual``); the flow's hold
+       checks of the phase gates (row ``flow_hold_slack``); the logic bench (row
+       ``logic_bench``).

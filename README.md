@@ -65,6 +65,7 @@ All four planted faults are caught: the start-up leg of the bias opened fails bi
 | zcd | 68.7 x 19.2 um | 1,317 um2 |
 | bias | 122.5 x 98.6 um | 12,078 um2 |
 | refdiv | 102.9 x 263.7 um | 27,125 um2 |
+| cmcancel | 108.1 x 243.4 um | 26,318 um2 |
 
 Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS (configurations `integrator` and `detector`, both SIGNOFF PASS in the CI run). The integrator's leaves, side by side (intcap, ota, cmfb, inres):
 
@@ -81,6 +82,10 @@ The bias, with its four cap_cmim bypass capacitors over the devices:
 The reference divider: the cascode mirrors at the top, the two ladders in one row of rhigh units, and the steering switches below them, each branch end's switches in a column under its unit:
 
 ![reference divider](doc/layout_refdiv.png)
+
+The canceller: the sense, feedback and matched-pair resistor arrays above, the amplifier and its switches in two rows below them:
+
+![canceller](doc/layout_cmcancel.png)
 
 ### Open items
 
@@ -169,8 +174,8 @@ Make targets outside CI, each with its record in `doc/`:
 | rtl/ | The state machine and its d_cosim wrapper |
 | tb/ | The state machine's self-checking testbench around the model, and its reset test |
 | model/ | The real-number model of the analog part, its ramp testbench, and the block runs and measurements that give it its parameters |
-| flow/ | The stock-flow configuration of the state machine, its timing script and `run.py`, which runs both |
-| signoff/ | tidslope.toml (every row), integrator.toml and detector.toml (the drawn blocks), the locked limits copy and the pending list |
+| flow/ | The stock-flow configuration of the state machine, its constraints (with the steering clock's delay line and the hook that keeps its cells), its timing script and `run.py`, which runs both |
+| signoff/ | tidslope.toml (every row), integrator.toml, detector.toml, bias.toml, refdiv.toml and cmcancel.toml (the drawn blocks), the locked limits copy and the pending list |
 | sweeps/ | The configurations of the crossing and mismatch targets |
 | doc/ | Datasheet with its plots and `plots.py`, which draws them, design review table, design failure notes, the sweep, crossing and mismatch records, layout pictures |
 | tests/ | Unit tests of the measurement scripts, known-answer decks of the bench measurements, planted faults |

@@ -132,7 +132,7 @@ The idle clocks are the state machine's own wait (WARMUP = 32), which the decks 
 
 **Clock tree against the delay line.** With the line fed from clk, the clock tree took it for part of the clock network. The flow first removed its buffers, and once they were kept it failed on trying to move their inputs (ODB-0370 at the clock tree). The line now takes clk from a pin of its own, clk_line, which the top level ties to clk, so it is a data path that the clock tree leaves alone. With fifteen cells it gave 3.65 ns at the fast Liberty corner against the 4 ns that the constraints give the steering flip-flops, so it has eighteen (4.18 to 4.72 ns at fast, 9.64 to 11.27 ns at slow).
 
-## Open rows
+## Rows met late: auto-zero residual, ratio and canceller drift
 
 **Auto-zero residual.** The ratio bench's residual (the part of sump - sumn in the fine ramps that keeps its sign) reads 81 uV worst of 40 samples against the 50 uV budget. Three attempts were screened on the first four mismatch samples at typical (`signoff sim ... ratio --samples 4`), each against the same samples of the unchanged design (71.3, 0.2, 21.5 and 18.5 uV):
 
@@ -157,6 +157,19 @@ Three attempts were screened with `signoff sim` on mismatch samples 1 to 10 at t
 The shorter clear alone read 0.91% worst of samples 1 to 10. Each change helped the middle of the spread, and none moved the worst sample, whose large offset sits in the back-to-back conversion and does not answer to more settling time or a stiffer vcm. None was kept. A fourth change, letting the input resistors' far ends float outside Integrate instead of holding them at vcm, would remove the path through which the offset becomes current, but it raised the leakage into each summing node at fast from 17 to 44.7 pA against the project's 30 pA, so it was not screened on the ratio. The cause of the back-to-back conversion's offset is not found, and the row stays listed with 1.62%.
 
 **Ratio and residual after the gate-track fix.** Both open rows above answered to the fix that the model's block runs led to (Layout, gate track beside the output track), so the summing node following the output by v/87 was the main cause of both. With the gate track moved, sample 28 alone read 0.28% and 14.8 uV (run through the retry script with signoff's header for seed 28), and `signoff sim signoff/tidslope.toml ratio --corner typ --samples 40` read 1.08% worst (sample 32), which meets the specification's 1.5% in every sample. The residual read 58.7 uV worst (sample 31) and 52.8 uV in sample 32, with the other 38 samples under 48 uV, so the residual row stays listed with 58.7 uV.
+
+**CMFB phase at the gate opening.** The gate-side auto-zero switches open on a falling edge, which ends a high half of the clock, so a CMFB refresh or share always ended exactly as the gates let go. A probe run of mismatch sample 26 (ratio bench, extracted core, typical) showed the share in the last auto-zero clock pulling vcm down by 16.5 mV after idle and by 6.5 mV back to back, and moving gp - gn by -109 and -150 uV. The gates stored -3687 and -3663 uV against the -3593 uV that the fine ramps needed, which is the whole 81.8 uV residual. Before the share both stored values had settled within 4 uV of it, and the 9 mV dip of vcm when clear lets go had settled out by the middle of auto-zero. Neither CMFB phase now runs in the last auto-zero clock. Sample 26 reads 16.1 uV, and 40 samples read 39.7 uV worst (sample 19) and a ratio of 0.83% worst (sample 10), against 81.8 uV and 1.09% before (`signoff sim signoff/tidslope.toml ratio --corner typ`, with the earlier canceller). Three attempts were screened on samples 26, 28, 3, 31, 32 and 1 (residual in uV):
+
+| Attempt | Change | 26 | 28 | 3 | 31 | 32 | 1 |
+|---|---|---|---|---|---|---|---|
+| none | the design before | 81.8 | 62.9 | 52.3 | 4.6 | 29.1 | 16.9 |
+| 1 | AZ_CLOCKS 3 with FINE_MAX 35, one more auto-zero clock in the same 104 | 67.0 | 31.1 | 28.7 | 11.5 | 16.3 | 3.1 |
+| 2 | ph1 held low in the auto-zero clocks after Done | 69.0 | 63.0 | 45.3 | 5.7 | 25.3 | 12.4 |
+| 3 | neither CMFB phase in the last auto-zero clock (kept) | 16.1 | 3.8 | 2.3 | 15.7 | 4.0 | 19.5 |
+
+The extra clock of attempt 1 does not move the gate opening away from a CMFB phase, and with FINE_MAX at 35 the fine range no longer covers the rows' delay bounds at the 4 MHz clock (35.3 clocks with td_c of 20 ns, td_f of 60 ns and a ratio 1.5% low), which the design review sized it for. Attempt 2 changed only the back-to-back conversion, because the share in the last auto-zero clock still kicked the common mode.
+
+**vcm at the first conversion after power-up.** With every node starting from zero, the idle auto-zero configuration loads vcm with the 80 pF of the summing nodes while the CMFB starts. In the ratio bench vcm peaks at 733 mV at 12 us and is still 580 mV at 20 us, when the first conversion starts, so that conversion auto-zeroes with vcm about 20 mV low. With the phase change above this does not reach the residual row, but the 32 idle clocks do not settle vcm.
 
 **Canceller drift under mismatch.** The summing-node common-mode drift read 1.4 mV without mismatch but 7.99 mV worst of 10 samples, against 3 mV. The drift is the canceller amplifier's error times 1.5 (drv against x) across the 400 kOhm pair. Three attempts on a larger or longer amplifier, on the same 10 samples at typical:
 
