@@ -14,45 +14,47 @@ tidslope is a 10-bit differential triple-slope integrating ADC for the sensor in
 
 ## Results
 
-The integrator, the detector, the bias and the reference divider are drawn. Their leaves (ota, cmfb, intcap with the integrating capacitors and their switches, inres, zcd, bias, refdiv) are simulated from their extracted layouts wherever a bench uses them, with the fingers of each transistor merged into one device (`make merged`, `layout/fingers.py`). The canceller is still a schematic with estimated wire loads, and so are the kit's buffer and inverter cells that drive the switches, which signoff takes from the kit's SPICE netlists, so it labels the main configuration's figures "on the schematic". Unless a row says otherwise, the figures below come from the CI run of commit 64cb51a (`.ci/run` on a clean clone with an empty HOME, `signoff run` of each configuration, fixed seeds). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast is ff, 1.32 V, 70 C with bcs passives. The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets. The datasheet gives the same figures for a user of the IP.
+Every analog leaf is drawn: the integrator's (ota, cmfb, intcap with the integrating capacitors and their switches, inres), the detector (zcd), the bias, the reference divider (refdiv) and the canceller (cmcancel). They are simulated from their extracted layouts wherever a bench uses them, with the fingers of each transistor merged into one device (`make merged`, `layout/fingers.py`). The kit's buffer and inverter cells that drive the switches come from the kit's SPICE netlists, so signoff labels the main configuration's figures "on the schematic". The figures below come from the `make signoff` run of commit 3fdd89f (`signoff run` of every configuration, fixed seeds, 8 cores), which ended in SIGNOFF PASS for every configuration. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast is ff, 1.32 V, 70 C with bcs passives. The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets. The datasheet gives the same figures for a user of the IP.
 
 | Figure | Bench | Source | typ | slow | fast | Limit |
 |---|---|---|---|---|---|---|
-| Codes for -0.5, 0, +0.5 V (*) | convert | extracted core | -626, 0, 625 | -575, 0, 574 | -680, 0, 679 |  |
-| Distance from the best-fit line (*) | convert | extracted core | 0.33 LSB | 0.33 LSB | 0.33 LSB | 4 LSB |
-| Same at a 4 MHz clock (stretch) (*) | convert | extracted core | 0.33 LSB |  |  | 4 LSB |
-| Longest conversion (*) | convert | extracted core | 70 clocks | 88 clocks | 82 clocks | 104 clocks |
-| Supply current of the analog part, clock running (*) | convert | extracted core | 84.3 uA | 59.3 uA | 123.9 uA | 170 uA at typ |
-| Supply current of the state machine at 2 MHz | flow | routed netlist, typical Liberty (1.2 V, 25 C) | 6.9 uA (8.3 uW) |  |  | not in the row above |
-| Fine-to-coarse ratio error, no mismatch | ratio | extracted core | 0.23% | 0.08% | 0.37% | 1.5% |
-| Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | extracted core | 1.09% (sample 28) |  |  | 1.5% |
-| Auto-zero residual, worst of 40 samples | ratio | extracted core | 81.8 uV (sample 26, not met) |  |  | 50 uV (project row) |
-| Model INL over a full-scale ramp | model | model, block runs on the extracted core |  | 0.15 LSB | 0.17 LSB | 1.5 LSB at slow and fast |
+| Codes for -0.5, 0, +0.5 V | convert | extracted core | -626, -1, 625 | -576, -1, 574 | -681, -1, 680 |  |
+| Distance from the best-fit line | convert | extracted core | 0.33 LSB | 0 LSB | 0.33 LSB | 4 LSB |
+| Same at a 4 MHz clock (stretch) | convert | extracted core | 0.33 LSB |  |  | 4 LSB |
+| Longest conversion | convert | extracted core | 70 clocks | 88 clocks | 81 clocks | 104 clocks |
+| Supply current of the analog part, clock running | convert | extracted core | 83.0 uA | 58.9 uA | 120.3 uA | 170 uA at typ |
+| Supply current of the state machine at 2 MHz | flow | routed netlist, typical Liberty (1.2 V, 25 C) | 9.0 uA (10.8 uW) |  |  | not in the row above |
+| Fine-to-coarse ratio error, no mismatch | ratio | extracted core | 0.23% | 0.05% | 0.36% | 1.5% |
+| Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | extracted core | 0.72% (sample 12) |  |  | 1.5% |
+| Auto-zero residual, worst of 40 samples | ratio | extracted core | 45.6 uV (sample 6) |  |  | 50 uV (project row) |
+| Model INL over a full-scale ramp | model | model, block runs on the extracted core |  | 0.16 LSB | 0.16 LSB | 1.5 LSB at slow and fast |
 | Model DNL, most negative | model | model, block runs on the extracted core |  | -0.13 LSB | -0.13 LSB | -0.9 LSB at slow and fast |
-| Model against transistor codes, +1.5 mV, -0.5 V, +0.5 V | agree | model and extracted core | 0 LSB (1, -626, 625) | 0 LSB (1, -575, 574) | 0 LSB (1, -680, 679) | 1 LSB |
+| Model against transistor codes, +1.5 mV, -0.5 V, +0.5 V | agree | model and extracted core | 1 LSB | 1 LSB | 1 LSB | 1 LSB |
 | OTA gain in the loop | loop | extracted leaves | 80.5 dB | 81.7 dB | 67.1 dB | 62 dB |
-| Loop phase margin | loop | extracted leaves | 99.9 deg | 98.6 deg | 100.7 deg | 55 deg |
-| CMFB loop phase margin | loop | extracted leaves | 91.1 deg | 89.9 deg | 90.4 deg | 45 deg |
+| Loop phase margin | loop | extracted leaves | 99.8 deg | 98.5 deg | 100.6 deg | 55 deg |
+| CMFB loop phase margin | loop | extracted leaves | 91.0 deg | 89.7 deg | 90.3 deg | 45 deg |
 | Detector noise at 70 C (.noise estimate) | noise | extracted zcd | 36.8 uV | 76.0 uV | 52.7 uV | 150 uV (100 uV stretch) |
-| Detector delay, coarse and fine slope | detector | extracted zcd | 15.9, 34.6 ns | 19.5, 43.1 ns | 13.6, 41.1 ns | 20, 60 ns (project rows) |
+| Detector delay, coarse and fine slope | detector | extracted zcd | 15.9, 34.6 ns | 19.5, 43.1 ns | 13.6, 41.1 ns | 20, 48 ns (project rows) |
 | Bias settling after a 10 us supply ramp | startup | extracted bias | 5.1 us | 6.0 us | 4.3 us | 20 us |
-| Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project row) |
-| Canceller loop phase margin | cmloop | schematic canceller | 65.5 deg | 67.4 deg | 64.6 deg | 45 deg (project row) |
-| Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | schematic canceller | 1.37 mV | 1.46 mV | 1.59 mV | 3 mV (project row) |
-| Same, worst of 10 mismatch samples | cmloop | schematic canceller | 4.88 mV (sample 9, not met) |  |  | 3 mV (project row) |
-| Leakage into each summing node | leakage | extracted inres | 1.6 pA | 0.3 pA | 17.0 pA | 30 pA (project row) |
+| Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | 0 LSB | 1 LSB | 0 LSB | 1 LSB (project row) |
+| Canceller loop phase margin | cmloop | extracted canceller | 54.5 deg | 61.2 deg | 48.4 deg | 45 deg (project row) |
+| Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | extracted canceller | 0.52 mV | 0.80 mV | 0.79 mV | 3 mV (project row) |
+| Same, worst of 10 mismatch samples | cmloop | extracted canceller | 1.24 mV (sample 2) |  |  | 3 mV (project row) |
+| Leakage into each summing node | leakage | extracted inres and canceller | 1.1 pA | 6.1 pA | 14.0 pA | 30 pA (project row) |
 | Divider ratio error alone, no mismatch | divider | extracted divider and bias | 0.03% | 0.08% | 0.12% | 0.9% (project row) |
 | Divider ratio error alone, worst of 40 samples | divider | extracted divider and bias | 0.76% (sample 33) |  |  | 0.9% (project row) |
 | Failures of the logic testbench | logic | RTL and model | 0 of 341 cases |  |  | 0 |
 | Outputs unknown after reset | logic | RTL | 0 |  |  | 0 |
-| Setup and hold slack after routing, slow and fast Liberty, 5% derate | flow | routed state machine | 148.8, 0.15 ns |  |  | 0 ns or more |
-| Routing and design-rule violations, and steering ports not driven by a flip-flop | flow | routed state machine | 0 |  |  | 0 |
+| Setup and hold slack after routing, slow and fast Liberty, 5% derate | flow | routed state machine | 1.44, 0.14 ns |  |  | 0 ns or more |
+| Routing and design-rule violations, steering ports not driven by a flip-flop, and flip-flops other than zff that sample the detector | flow | routed state machine | 0 |  |  | 0 |
 
-The supply-current row of the specification reads i(vsup), which leaves out the state machine, because it runs in d_cosim and draws nothing there. The flow gives the logic's figure from a gate-level run of the routed netlist over ten conversions of +0.5 V at 2 MHz (zero delay, so glitch power is not counted), and the two add to about 91 uA at typical.
+The supply-current row of the specification reads i(vsup), which leaves out the state machine, because it runs in d_cosim and draws nothing there. The flow gives the logic's figure from a gate-level run of the routed netlist over ten conversions of +0.5 V at 2 MHz (zero delay, so glitch power is not counted), and the two add to about 92 uA at typical. The steering clock's delay line toggles at 2 MHz and is about a sixth of the logic's figure.
+
+The setup slack is small because the paths from clk into the steering flip-flops have only the delay line's shortest delay, 4 ns, to settle (design review DR-32). The model reads one code further from zero than the transistors at -0.5 or +0.5 V at every corner, which the model_agreement row allows; a conversion gain in the model 0.1% high would do it, and its cause was not looked for. The zero input of the convert bench reads -1 at every corner, one side of the step at zero, where the earlier design read 0.
 
 The detector noise is an estimate: ngspice has no periodic noise analysis, so the bench integrates the .noise output of the detector over its bandwidth and refers it to the input. The model's parameters come from block runs at each corner through the same netlists (model/), and `agree` converts +1.5 mV, -0.5 V and +0.5 V on transistors and on the model (the zero input sits 1.5 mV off so that its sign is clean). The model bench runs at slow and fast, the corners of its rows. The logic and flow rows have no corner: the testbench runs in Icarus and the flow times its own slow and fast Liberty corners.
 
-All four planted faults are caught: the start-up leg of the bias opened fails bias_settle, a capacitor unit left unconnected fails LVS of intcap, the fine tap of the divider moved one ladder node fails model_dnl at slow and fast, and the fine ramp stopped on the wrong detector level fails the logic testbench.
+All five planted faults are caught: the start-up leg of the bias opened fails bias_settle (in the bias and the main configurations), a capacitor unit left unconnected fails LVS of intcap, a fine ladder unit of the divider connected to the wrong node fails LVS of refdiv, the fine tap of the divider moved one ladder node fails model_dnl at slow and fast, and the fine ramp stopped on the wrong detector level fails the logic testbench.
 
 ### Layout
 
@@ -67,7 +69,7 @@ All four planted faults are caught: the start-up leg of the bias opened fails bi
 | refdiv | 102.9 x 263.7 um | 27,125 um2 |
 | cmcancel | 108.1 x 243.4 um | 26,318 um2 |
 
-Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS (configurations `integrator` and `detector`, both SIGNOFF PASS in the CI run). The integrator's leaves, side by side (intcap, ota, cmfb, inres):
+Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS (configurations `integrator`, `detector`, `bias`, `refdiv` and `cmcancel`, each SIGNOFF PASS in the run named above, with one row on the leaf alone in each). The integrator's leaves, side by side (intcap, ota, cmfb, inres):
 
 ![integrator leaves](doc/layout_integrator.png)
 
@@ -89,9 +91,9 @@ The canceller: the sense, feedback and matched-pair resistor arrays above, the a
 
 ### Open items
 
-Everything that is not met is listed in `signoff/pending`, which CI prints. Two of the project's own rows are open: the auto-zero residual (81.8 uV worst of 40 mismatch samples against 50 uV) and the canceller's summing-node drift under mismatch (4.88 mV worst of 10 samples against 3 mV). Both budgets serve the specification's ratio row, which holds in every sample (1.09% worst against 1.5%). An offset-storing canceller met its row but broke the drifted-start conversion at slow, so it was not kept, and the canceller is not drawn yet. The steering lines' split under a detector flip at the clock edge is listed as an open design choice. The causes and the attempts are in the design failure notes (Open rows, State machine and model).
+Everything that is not met is listed in `signoff/pending`, which CI prints, and the list is empty. The project's two rows that stayed open longest are met: the auto-zero residual, once neither CMFB phase runs in the last auto-zero clock (design failure notes, CMFB phase at the gate opening), and the canceller's drift under mismatch, with the canceller storing its amplifier's offset and a tail for each input pair. The drifted-start row at slow reads exactly its limit of 1 LSB, so it has no margin there.
 
-The CI run of commit c598a80 took 2410 s (40 min, 8 cores) and the run of commit 64cb51a 2079 s (35 min), against 78 min before. Most of the main configuration's spec check (1884 s in the second run) goes to three benches: ratio (43 converter runs, 160 CPU minutes, 29 minutes from first to last), convert (4 runs, 23 CPU minutes) and agree (3 runs with the model's block runs, 20 CPU minutes). The converter benches start with the supply up where they can, stop in the last done clock, use KLU, and simulate the extracted leaves with their fingers merged, which cut a ratio run at typical from 517 s to about 200 s (design failure notes, Benches and Layout). The block configurations run beside the main one. The second run failed one bench, the convert bench at slow, whose runs stopped on a too-small timestep at every solver setting during the idle clocks; the convert deck's start went back to the 10 us supply ramp. With it, `signoff sim signoff/tidslope.toml convert agree --corner typ,slow,fast` on the committed design finished every run at its first solver setting; the rows marked (*) above come from that run, since the CI run had none at slow. The CI run of commit ded6888, with that deck, took 2375 s (40 min, exit 0): every block configuration ended in SIGNOFF PASS and the main one in SIGNOFF OPEN, with only the two listed rows failing (28 of 30 spec items) and the faults check 3 of 3.
+The `make signoff` run named above took 37 minutes on 8 cores, with the block configurations beside the main one. The main configuration's spec check took 2030 s, most of it in three benches: ratio (43 converter runs, 155 CPU minutes, 28 minutes from first to last), convert (4 runs, 24 CPU minutes) and agree (3 runs with the model's block runs, 18 CPU minutes). The converter benches start with the supply up where they can, stop in the last done clock, use KLU, and simulate the extracted leaves with their fingers merged (design failure notes, Benches and Layout).
 
 ## Pins
 

@@ -158,7 +158,7 @@ The shorter clear alone read 0.91% worst of samples 1 to 10. Each change helped 
 
 **Ratio and residual after the gate-track fix.** Both open rows above answered to the fix that the model's block runs led to (Layout, gate track beside the output track), so the summing node following the output by v/87 was the main cause of both. With the gate track moved, sample 28 alone read 0.28% and 14.8 uV (run through the retry script with signoff's header for seed 28), and `signoff sim signoff/tidslope.toml ratio --corner typ --samples 40` read 1.08% worst (sample 32), which meets the specification's 1.5% in every sample. The residual read 58.7 uV worst (sample 31) and 52.8 uV in sample 32, with the other 38 samples under 48 uV, so the residual row stays listed with 58.7 uV.
 
-**CMFB phase at the gate opening.** The gate-side auto-zero switches open on a falling edge, which ends a high half of the clock, so a CMFB refresh or share always ended exactly as the gates let go. A probe run of mismatch sample 26 (ratio bench, extracted core, typical) showed the share in the last auto-zero clock pulling vcm down by 16.5 mV after idle and by 6.5 mV back to back, and moving gp - gn by -109 and -150 uV. The gates stored -3687 and -3663 uV against the -3593 uV that the fine ramps needed, which is the whole 81.8 uV residual. Before the share both stored values had settled within 4 uV of it, and the 9 mV dip of vcm when clear lets go had settled out by the middle of auto-zero. Neither CMFB phase now runs in the last auto-zero clock. Sample 26 reads 16.1 uV, and 40 samples read 39.7 uV worst (sample 19) and a ratio of 0.83% worst (sample 10), against 81.8 uV and 1.09% before (`signoff sim signoff/tidslope.toml ratio --corner typ`, with the earlier canceller). Three attempts were screened on samples 26, 28, 3, 31, 32 and 1 (residual in uV):
+**CMFB phase at the gate opening.** The gate-side auto-zero switches open on a falling edge, which ends a high half of the clock, so a CMFB refresh or share always ended exactly as the gates let go. A probe run of mismatch sample 26 (ratio bench, extracted core, typical) showed the share in the last auto-zero clock pulling vcm down by 16.5 mV after idle and by 6.5 mV back to back, and moving gp - gn by -109 and -150 uV. The gates stored -3687 and -3663 uV against the -3593 uV that the fine ramps needed, which is the whole 81.8 uV residual. Before the share both stored values had settled within 4 uV of it, and the 9 mV dip of vcm when clear lets go had settled out by the middle of auto-zero. Neither CMFB phase now runs in the last auto-zero clock. Sample 26 reads 16.1 uV, and 40 samples read 39.7 uV worst (sample 19) and a ratio of 0.83% worst (sample 10), against 81.8 uV and 1.09% before (`signoff sim signoff/tidslope.toml ratio --corner typ`, with the earlier canceller). With the present canceller drawn, whose devices give every sample a new draw, the `make signoff` run of commit 3fdd89f reads 45.6 uV worst (sample 6) and 0.72% (sample 12). Three attempts were screened on samples 26, 28, 3, 31, 32 and 1 (residual in uV):
 
 | Attempt | Change | 26 | 28 | 3 | 31 | 32 | 1 |
 |---|---|---|---|---|---|---|---|
@@ -188,4 +188,4 @@ An amplifier that stores its offset was tried next (Detector, input resistors an
 | 1 | Nulling pair, 1 pF storage, the matched pair simply cut off at rest, rhigh network, Miller capacitor 1.2 pF | 3.72 mV (sample 7) | 2.17, 2.03, 3.09 mV | 45.2, 45.7, 46.7 deg | 17.04 pA |
 | 2 | rppd sense and feedback network, 400 kOhm load during the rest, 0.5 pF storage, phases delayed behind 50 kOhm | 1.04 mV (sample 3) | 0.77, 0.77, 1.31 mV | 53.2, 57.6, 49.1 deg | 17.04 pA |
 
-The second met the row: 0.947 mV worst of 10 on the schematic (`signoff sim signoff/tidslope.toml cmloop leakage --corner typ,slow,fast --samples 10`), and 0.97 mV with the drawn canceller extracted. It was drawn (DRC and LVS clean, 108.1 x 242.8 um) and went into the main configuration, where the CI run of commit bad5d4e failed two rows at slow that the earlier canceller meets. The drifted-start conversion read 588 against 574, 14 LSB against the project's 1 LSB, with the canceller's schematic as well as drawn, and with the earlier state machine too (`signoff sim signoff/tidslope.toml drift --corner slow` on copies of that commit), while the earlier canceller read 0 LSB. The loop bench found no operating point at slow with the drawn canceller, because with int high its storage nodes have no dc path there. The cause of the drifted start is not found, so the offset-storing design was not kept, and the row stays listed with 4.88 mV worst of 10 (sample 9) on the earlier design with the bias and the divider drawn. Its schematic, layout script and benches were committed on a work branch (work/cmcancel, commits f7f6082 and eaf2ef7). The cause was found later (Detector, input resistors and canceller, drifted start with the offset stored): the two input pairs shared one tail. With a tail for each pair the offset-storing canceller is the one now drawn, and the row reads 1.24 mV worst of 10 (sample 2, `signoff sim signoff/tidslope.toml cmloop --corner typ --samples 10` with the canceller drawn, before the steering clock and the auto-zero changes gave the samples new draws).
+The second met the row: 0.947 mV worst of 10 on the schematic (`signoff sim signoff/tidslope.toml cmloop leakage --corner typ,slow,fast --samples 10`), and 0.97 mV with the drawn canceller extracted. It was drawn (DRC and LVS clean, 108.1 x 242.8 um) and went into the main configuration, where the CI run of commit bad5d4e failed two rows at slow that the earlier canceller meets. The drifted-start conversion read 588 against 574, 14 LSB against the project's 1 LSB, with the canceller's schematic as well as drawn, and with the earlier state machine too (`signoff sim signoff/tidslope.toml drift --corner slow` on copies of that commit), while the earlier canceller read 0 LSB. The loop bench found no operating point at slow with the drawn canceller, because with int high its storage nodes have no dc path there. The cause of the drifted start is not found, so the offset-storing design was not kept, and the row stays listed with 4.88 mV worst of 10 (sample 9) on the earlier design with the bias and the divider drawn. Its schematic, layout script and benches were committed on a work branch (work/cmcancel, commits f7f6082 and eaf2ef7). The cause was found later (Detector, input resistors and canceller, drifted start with the offset stored): the two input pairs shared one tail. With a tail for each pair the offset-storing canceller is the one now drawn, and the row reads 1.24 mV worst of 10 (sample 2) with the canceller drawn, in `signoff sim signoff/tidslope.toml cmloop --corner typ --samples 10` and again in the `make signoff` run of commit 3fdd89f.
