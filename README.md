@@ -93,7 +93,7 @@ The canceller: the sense, feedback and matched-pair resistor arrays above, the a
 
 Everything that is not met is listed in `signoff/pending`, which CI prints, and the list is empty. The project's two rows that stayed open longest are met: the auto-zero residual, once neither CMFB phase runs in the last auto-zero clock (design failure notes, CMFB phase at the gate opening), and the canceller's drift under mismatch, with the canceller storing its amplifier's offset and a tail for each input pair. The drifted-start row at slow reads exactly its limit of 1 LSB, so it has no margin there.
 
-The `make signoff` run named above took 37 minutes on 8 cores, with the block configurations beside the main one. The main configuration's spec check took 2030 s, most of it in three benches: ratio (43 converter runs, 155 CPU minutes, 28 minutes from first to last), convert (4 runs, 24 CPU minutes) and agree (3 runs with the model's block runs, 18 CPU minutes). The converter benches start with the supply up where they can, stop in the last done clock, use KLU, and simulate the extracted leaves with their fingers merged (design failure notes, Benches and Layout).
+The `make signoff` run named above took 37 minutes on 8 cores, with the block configurations beside the main one. The main configuration's spec check took 2030 s, most of it in three benches: ratio (43 converter runs, 155 CPU minutes, 28 minutes from first to last), convert (4 runs, 24 CPU minutes) and agree (3 runs with the model's block runs, 18 CPU minutes). The converter benches start with the supply up where they can, stop in the last done clock, use KLU, and simulate the extracted leaves with their fingers merged (design failure notes, Benches and Layout). The CI run of commit ea22df7, which changes only the README and the datasheet against that commit (`.ci/run` on a clean clone with an empty HOME, 8 cores), took 2358 s (39 min) and ended in SIGNOFF PASS for every configuration, with 30 of 30 spec items and 3 of 3 faults in the main one. Its three slowest benches were ratio (43 runs, 163 CPU minutes, 29 minutes from first to last), agree (3 runs, 21 CPU minutes) and convert (4 runs, 19 CPU minutes). In both runs signoff notes that the leakage bench's operating point converged only through ngspice's fallback; the bench measures over the last 5 us of a 20 us transient, and that note was not looked into further.
 
 ## Pins
 
