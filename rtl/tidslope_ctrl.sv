@@ -192,7 +192,10 @@ module tidslope_ctrl #(
                 done <= 1'b1;
             end
 
-            clr <= (state_next == DONE);
+            // Idle holds Cint cleared, so the summing nodes reach vcm only in auto-zero. Tied to
+            // vcm while idle, they hung the 80 pF of Cint between vcm and the outputs, and vcm
+            // rang with the CMFB for tens of microseconds after a power-up.
+            clr <= (state_next == DONE) || (state_next == IDLE) || (state_next == CLEAR);
             azs <= (state_next == DONE) || (state_next == IDLE) || (state_next == AUTOZERO) || (state_next == CLEAR);
             az_config <= (state_next == DONE) || (state_next == IDLE) || (state_next == AUTOZERO) || (state_next == CLEAR);
             integ <= (state_next == INTEGRATE);
