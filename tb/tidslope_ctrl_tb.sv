@@ -188,6 +188,15 @@ module tidslope_ctrl_tb;
     logic pulse_ovr;
     logic done_last = 1'b0;
 
+    // switch configurations as {clr, azs, azg, integ}
+    localparam logic [3:0] CLEARED = 4'b1110;
+    localparam logic [3:0] ZEROING = 4'b0110;
+    logic [3:0] switches;
+    logic [3:0] switches_last = CLEARED;
+    // A conversion that a reset will cut short has no entry in the queue, so the switch
+    // checks stand aside from its start edge to the reset.
+    bit aborted_run = 1'b0;
+
     task automatic judge();
         int expected_code, expected_clocks, clocks, got;
         bit expected_ovr;
@@ -219,6 +228,14 @@ module tidslope_ctrl_tb;
         end
     endtask
 
+    task automatic check_switches(input string label, input logic [3:0] expected);
+        if (switches !== expected) begin
+            failures = failures + 1;
+            $display("fail: %s at clock %0d: clr azs azg integ %b, expected %b",
+                     label, cycle, switches, expected);
+        end
+    endtask
+
     always @(negedge clk) begin
         if (done === 1'b1) begin
             if (!done_last) begin
@@ -245,6 +262,23 @@ module tidslope_ctrl_tb;
                      pending_label[head % DEPTH], pending_x[head % DEPTH], LONGEST + 2);
             head = head + 1;
         end
+
+        // Idle and the done clock hold Cint cleared, and the edge that begins auto-zero
+        // drops clr alone.
+        switches = {clr, azs, azg, integ};
+        if (rst_n === 1'b1 && !aborted_run) begin
+            if (done === 1'b1) begin
+                check_switches("done clock", CLEARED);
+            end else if (head == tail || cycle < pending_start[head % DEPTH]) begin
+                check_switches("idle", CLEARED);
+            end else if (cycle == pending_start[head % DEPTH]
+                         && {switches_last, switches} !== {CLEARED, ZEROING}) begin
+                failures = failures + 1;
+                $display("fail: auto-zero edge at clock %0d: clr azs azg integ %b to %b, expected %b to %b",
+                         cycle, switches_last, switches, CLEARED, ZEROING);
+            end
+        end
+        switches_last = switches;
     end
 
     // Stimulus changes half a clock away from the rising edge, after the monitor's sample.
@@ -303,6 +337,7 @@ module tidslope_ctrl_tb;
     // start edge comes 34 edges after the release (one clear clock and 32 idle clocks).
     task automatic abort();
         rst_n = 1'b0;
+        aborted_run = 1'b0;
         idle(2);
         rst_n = 1'b1;
     endtask
@@ -321,6 +356,7 @@ module tidslope_ctrl_tb;
         earlier = done_pulses;
         vin = 300.5 * LSB;
         start = 1'b1;
+        aborted_run = 1'b1;
         settle();
         start = 1'b0;
         while (integ !== 1'b1)
@@ -345,6 +381,7 @@ module tidslope_ctrl_tb;
         earlier = done_pulses;
         vin = -700.5 * LSB;
         start = 1'b1;
+        aborted_run = 1'b1;
         settle();
         start = 1'b0;
         while (rz !== 1'b0)
@@ -362,6 +399,7 @@ module tidslope_ctrl_tb;
         earlier = done_pulses;
         vin = 500.5 * LSB;
         start = 1'b1;
+        aborted_run = 1'b1;
         settle();
         start = 1'b0;
         while (!(rz === 1'b1 && tz === 1'b0))
