@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan, and then fixed. A second review of the fixed plan added the
 cases DR-18 to DR-21, and the review of the first cut with its layout added DR-22
 to DR-27. DR-28 and DR-29 are serious cases met later, the second one found by the
-model's block runs. DR-30 to DR-35 come from a review of the built converter, and DR-36 and DR-37 from open rows. Each row
+model's block runs. DR-30 to DR-35 come from a review of the built converter, DR-36 and DR-37 from open rows, and DR-38 from the start-up bench on the whole converter. Each row
 gives the failing case, the fix that the design carries and the test or run that covers it. Where that test belongs to later work, the row says
 so and the pending list in ``signoff/pending`` holds it.
 
@@ -159,8 +159,8 @@ so and the pending list in ``signoff/pending`` holds it.
      - With no idle state the auto-zero switches stay open between conversions and the
        gates drift off by leakage.
      - serious
-     - Idle holds the auto-zero configuration with ph1 and ph2 running; after a reset the
-       state machine waits 32 clocks before it takes a start.
+     - Idle holds the gate-side switches closed with ph1 and ph2 running; after a reset
+       the state machine waits 33 clocks before it takes a start.
      - ``convert`` starts from idle; ``drift`` converts from drifted gate and CMFB
        voltages (DR-24).
    * - DR-21
@@ -189,7 +189,7 @@ so and the pending list in ``signoff/pending`` holds it.
      - After a long idle the auto-zero gates and the CMFB node may start far from their
        settled levels.
      - serious
-     - Idle and reset hold the auto-zero configuration, so the first conversion settles.
+     - Idle and reset hold the gates on the outputs, so the first conversion settles.
      - ``drift``: gates 0.3 V apart from their level, cmc at the supply; project row
        ``drifted_start`` (code within 1 LSB of the next, settled conversion).
    * - DR-25
@@ -319,3 +319,9 @@ so and the pending list in ``signoff/pending`` holds it.
      - ``ratio`` over 40 samples at typical (row ``autozero_residual``); the flow's hold
        checks of the phase gates (row ``flow_hold_slack``); the logic bench (row
        ``logic_bench``).
+   * - DR-38
+     - Idle held Cint's 80 pF on vcm, the CMFB's reference, so vcm rang 30 us after
+       power-up.
+     - serious
+     - Cint cleared 16 clocks after reset; idle ties the summing nodes two clocks only.
+     - ``startup``, every corner (rows ``bias_settle``, ``bias_start``).

@@ -11,7 +11,9 @@
 
 module tidslope_ctrl #(
     parameter int NEG_SHIFT = 1,     // k, set from the detector's fine delay
-    parameter int WARMUP = 32,       // idle clocks after reset before start is taken
+    parameter int CLEAR_CLOCKS = 16, // clear clocks after reset
+    parameter int WARMUP = 17,       // idle clocks after them before start is taken
+    parameter int TIE_CLOCKS = 2,    // idle clocks with the summing nodes tied to vcm
     parameter real STEER_DELAY_NS = 5.0  // the delay line in simulation, about its typical delay
 ) (
     input  logic        clk,
@@ -89,7 +91,7 @@ module tidslope_ctrl #(
     always_comb begin
         state_next = state;
         case (state)
-            CLEAR:     state_next = IDLE;
+            CLEAR:     if (count == 6'(CLEAR_CLOCKS - 1)) state_next = IDLE;
             IDLE:      if (start && ready) state_next = AUTOZERO;
             AUTOZERO:  if (count == AZ_CLOCKS - 1) state_next = INTEGRATE;
             INTEGRATE: if (count == INT_CLOCKS - 1) state_next = COARSE;
@@ -192,11 +194,15 @@ module tidslope_ctrl #(
                 done <= 1'b1;
             end
 
-            // Idle holds Cint cleared, so the summing nodes reach vcm only in auto-zero. Tied to
-            // vcm while idle, they hung the 80 pF of Cint between vcm and the outputs, and vcm
-            // rang with the CMFB for tens of microseconds after a power-up.
-            clr <= (state_next == DONE) || (state_next == IDLE) || (state_next == CLEAR);
-            azs <= (state_next == DONE) || (state_next == IDLE) || (state_next == AUTOZERO) || (state_next == CLEAR);
+            // Switch configurations
+            // After a reset Cint stays cleared for CLEAR_CLOCKS, so the CMFB brings the outputs to
+            // vcm while the summing nodes are off vcm. Idle ties the summing nodes to vcm for
+            // TIE_CLOCKS and then leaves them on vcm through the input resistors alone, with the
+            // gates still on the outputs. Tied hard to vcm for long, they hang Cint's 80 pF on the
+            // CMFB's own reference, and vcm rang for tens of microseconds after a power-up.
+            clr <= (state_next == DONE) || (state_next == CLEAR);
+            azs <= (state_next == DONE) || (state_next == AUTOZERO) || (state_next == CLEAR)
+                   || ((state_next == IDLE) && ((state != IDLE) || (count < 6'(TIE_CLOCKS - 1))));
             az_config <= (state_next == DONE) || (state_next == IDLE) || (state_next == AUTOZERO) || (state_next == CLEAR);
             integ <= (state_next == INTEGRATE);
         end

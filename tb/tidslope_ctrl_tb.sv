@@ -21,6 +21,8 @@ module tidslope_ctrl_tb;
     localparam real LSB = 1.0 / (1024.0 * GAIN);
     localparam int LONGEST = 104;
     localparam int WARMUP_EDGES = 34;
+    localparam int CLEAR_CLOCKS = 16;
+    localparam int TIE_CLOCKS = 2;
 
     // random set
     localparam int RANDOM_CASES = 300;
@@ -191,8 +193,10 @@ module tidslope_ctrl_tb;
     // switch configurations as {clr, azs, azg, integ}
     localparam logic [3:0] CLEARED = 4'b1110;
     localparam logic [3:0] ZEROING = 4'b0110;
+    localparam logic [3:0] RESTING = 4'b0010;
     logic [3:0] switches;
-    logic [3:0] switches_last = CLEARED;
+    int edges_after_release = 0;
+    int idle_clocks = 0;
     // A conversion that a reset will cut short has no entry in the queue, so the switch
     // checks stand aside from its start edge to the reset.
     bit aborted_run = 1'b0;
@@ -263,23 +267,27 @@ module tidslope_ctrl_tb;
             head = head + 1;
         end
 
-        // Idle and the done clock hold Cint cleared, and the edge that begins auto-zero
-        // drops clr alone.
+        // Cint cleared in the done clock and after a reset, then the summing nodes tied to vcm
+        // for the first idle clocks and resting on the input resistors after them
         switches = {clr, azs, azg, integ};
         if (rst_n === 1'b1 && !aborted_run) begin
             if (done === 1'b1) begin
                 check_switches("done clock", CLEARED);
+                idle_clocks = 0;
+            end else if (edges_after_release < CLEAR_CLOCKS) begin
+                check_switches("clear after reset", CLEARED);
+                idle_clocks = 0;
             end else if (head == tail || cycle < pending_start[head % DEPTH]) begin
-                check_switches("idle", CLEARED);
-            end else if (cycle == pending_start[head % DEPTH]
-                         && {switches_last, switches} !== {CLEARED, ZEROING}) begin
-                failures = failures + 1;
-                $display("fail: auto-zero edge at clock %0d: clr azs azg integ %b to %b, expected %b to %b",
-                         cycle, switches_last, switches, CLEARED, ZEROING);
+                idle_clocks = idle_clocks + 1;
+                check_switches("idle", idle_clocks <= TIE_CLOCKS ? ZEROING : RESTING);
+            end else if (cycle == pending_start[head % DEPTH]) begin
+                check_switches("auto-zero edge", ZEROING);
             end
         end
-        switches_last = switches;
     end
+
+    always @(posedge clk)
+        edges_after_release <= (rst_n === 1'b1) ? edges_after_release + 1 : 0;
 
     // Stimulus changes half a clock away from the rising edge, after the monitor's sample.
     task automatic settle();
@@ -334,7 +342,7 @@ module tidslope_ctrl_tb;
     endtask
 
     // Resets in mid-conversion. The aborted conversion must give no done pulse, and the next
-    // start edge comes 34 edges after the release (one clear clock and 32 idle clocks).
+    // start edge comes 34 edges after the release (16 clear clocks and 17 idle clocks).
     task automatic abort();
         rst_n = 1'b0;
         aborted_run = 1'b0;

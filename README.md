@@ -113,14 +113,14 @@ The `make signoff` run named above took 37 minutes on 8 cores, with the block co
 
 | Phase | Clocks | What happens |
 |---|---|---|
-| Idle | any | Auto-zero configuration held (summing nodes at vcm, OTA closed on itself), CMFB phases running |
-| Auto-zero | 2 | From the edge that samples start. The gate-side switches open on the falling edge inside the second clock, the summing-node switches at its end. Neither CMFB phase runs in the second clock |
+| Idle | any | OTA closed on itself through the gate-side switches, CMFB phases running. The summing nodes are tied to vcm for the first two idle clocks and then rest on vcm through the input resistors alone |
+| Auto-zero | 2 | From the edge that samples start, with the summing nodes tied to vcm. The gate-side switches open on the falling edge inside the second clock, the summing-node switches at its end. Neither CMFB phase runs in the second clock |
 | Integrate | 32 | Input resistors on inp and inn, canceller on. The detector's level at the closing edge is the sign |
 | Coarse | up to 33 | Itop against the sign until the first edge that finds the detector flipped |
 | Fine | up to 36 | Itop/32 the other way until the first edge that finds it flipped back |
 | Done | 1 | code and ovr latched, done high, Cint cleared |
 
-The magnitude is 32 Nc - Nf. Negative codes are shifted down by k (`NEG_SHIFT`, 1 while the fine detector delay and the steering clock's delay together stay under 62.5 ns, which the row detector_fine_delay holds at 48 ns and the flow's constraints at 14 ns), which removes the fold of the transfer at zero. A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. A fine ramp that reaches its 36th clock without the detector flipping back (a stuck detector, for example) ends with ovr set, so a code with ovr low is always a measurement. The detector is sampled by one flip-flop (zff). Each steering line (rp, rn, rz, tp, tn, tz) comes from its own flip-flop on clk_steer, which is clk behind a delay line of 18 of the kit's delay cells in the state machine (4.2 to 11.3 ns over the Liberty corners, 5 ns in d_cosim). These flip-flops load the decode of the registers that the rising edge has just settled, so all six lines take the same detector sample and change once, a few ns after the edges of the table above. The delay line takes clk on a pin of its own (clk_line) and gives it back on clk_late, and the top level (in simulation the d_cosim wrapper) ties clk_line to clk and clk_late to clk_steer. A reset holds every switch in its clear state. ph1 keeps following the clock during reset but ph2 stays low, so the CMFB holds its last correction. After the reset the state machine clears Cint for one clock and then waits 32 idle clocks before it takes a start, to give the CMFB time to settle before the first conversion. start is treated as synchronous to clk.
+The magnitude is 32 Nc - Nf. Negative codes are shifted down by k (`NEG_SHIFT`, 1 while the fine detector delay and the steering clock's delay together stay under 62.5 ns, which the row detector_fine_delay holds at 48 ns and the flow's constraints at 14 ns), which removes the fold of the transfer at zero. A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. A fine ramp that reaches its 36th clock without the detector flipping back (a stuck detector, for example) ends with ovr set, so a code with ovr low is always a measurement. The detector is sampled by one flip-flop (zff). Each steering line (rp, rn, rz, tp, tn, tz) comes from its own flip-flop on clk_steer, which is clk behind a delay line of 18 of the kit's delay cells in the state machine (4.2 to 11.3 ns over the Liberty corners, 5 ns in d_cosim). These flip-flops load the decode of the registers that the rising edge has just settled, so all six lines take the same detector sample and change once, a few ns after the edges of the table above. The delay line takes clk on a pin of its own (clk_line) and gives it back on clk_late, and the top level (in simulation the d_cosim wrapper) ties clk_line to clk and clk_late to clk_steer. A reset holds every switch in its clear state. ph1 keeps following the clock during reset but ph2 stays low, so the CMFB holds its last correction. After the reset the state machine holds Cint cleared for 16 clocks and then idles 17 clocks before it takes a start. The summing nodes stay off vcm while Cint is cleared, so the CMFB brings the output common mode to vcm without pulling vcm along through Cint. Idle ties them to vcm for two clocks only and then leaves them on the input resistors, because the 80 pF of Cint hung on vcm, which is also the CMFB's reference, makes the two ring together for tens of microseconds. The gates stay on the outputs through idle, so a conversion from idle starts from a settled auto-zero. start is treated as synchronous to clk.
 
 ## Tools
 

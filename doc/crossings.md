@@ -13,7 +13,7 @@ The noise bench runs at 70 C at every corner, as its row asks, so at typ_high_co
 
 ## Results
 
-Run of `make crossings` on 2026-12-23, on the schematic (every block as transistors with estimated wire loads; the drawn leaves were not yet in the configuration). Every row held at every crossing.
+Run of `make crossings` on 2026-12-23, on the schematic (every block as transistors with estimated wire loads; the drawn leaves were not yet in the configuration). Every row held at every crossing. Its bias settling row comes from the earlier start-up bench, the bias alone with unit loads; the start-up bench now runs the whole converter, and `make crossings` has not been run with it.
 
 | Figure | fast_low | slow_bcs | fast_wcs | typ_high_cold | Limit |
 |---|---|---|---|---|---|

@@ -45,8 +45,8 @@ Every phase starts on a rising clock edge. The steering lines of the coarse and 
 
 | Phase | Clocks | Action |
 |---|---|---|
-| Idle | any | Auto-zero configuration held, CMFB phases running |
-| Auto-zero | 2 | Begins at the edge that samples start. The gate-side switches open on the falling edge inside the second clock and the summing-node switches at its end. Neither CMFB phase runs in the second clock |
+| Idle | any | OTA closed on itself, CMFB phases running, summing nodes tied to vcm for two clocks and then resting on vcm through the input resistors |
+| Auto-zero | 2 | Begins at the edge that samples start, with the summing nodes tied to vcm. The gate-side switches open on the falling edge inside the second clock and the summing-node switches at its end. Neither CMFB phase runs in the second clock |
 | Integrate | 32 | Input resistors on inp and inn, canceller on. The detector's level at the closing edge is the sign |
 | Coarse | up to 33 | Itop against the sign until the first edge that finds the detector flipped |
 | Fine | up to 36 | Itop/32 the other way until the first edge that finds it flipped back |
@@ -56,7 +56,7 @@ A conversion ends within 2 + 32 + 33 + 36 + 1 = 104 clocks. The longest conversi
 
 The magnitude is 32 Nc - Nf. Because the detector's fine delay, the steering clock's delay and the count quantisation fold the transfer back at zero, negative codes are shifted down by one code (`NEG_SHIFT`), which leaves a step under half an LSB at zero. ovr is set when no flip comes by the 33rd coarse edge or the magnitude exceeds 1023, so the top codes of both signs exist, and also when the fine ramp reaches its 36th clock without the detector flipping back, which only a fault (a stuck detector, say) can cause.
 
-After a reset the state machine clears Cint for one clock and waits 32 idle clocks before it takes a start, which gives the CMFB time to settle. A reset during a conversion abandons it without a done pulse. start is synchronous to clk.
+After a reset the state machine holds Cint cleared for 16 clocks and idles 17 more before it takes a start. The CMFB settles the output common mode while Cint is cleared and the summing nodes are off vcm, so vcm is not pulled along. A reset during a conversion abandons it without a done pulse. start is synchronous to clk.
 
 ## Electrical characteristics
 
@@ -149,7 +149,7 @@ Each drawn leaf passes the kit's DRC deck with no error and matches its schemati
 
 ## State machine
 
-The state machine (rtl/tidslope_ctrl.sv) is checked in Icarus around the model by a self-checking testbench (tb/tidslope_ctrl_tb.sv). The testbench computes each expected code, done pulse, ovr flag and conversion length from the converter's equations and compares them with the state machine's outputs. Its 341 cases are zero from both sides, both ends of the range, over-range of each sign, resets in Integrate and in each ramp, start held and pulsed, back-to-back conversions and 300 random inputs from a fixed seed. A reset test drives every input unknown during reset and checks every output bit a quarter clock either side of each rising edge afterwards.
+The state machine (rtl/tidslope_ctrl.sv) is checked in Icarus around the model by a self-checking testbench (tb/tidslope_ctrl_tb.sv). The testbench computes each expected code, done pulse, ovr flag and conversion length from the converter's equations and compares them with the state machine's outputs. Its 341 cases are zero from both sides, both ends of the range, over-range of each sign, resets in Integrate and in each ramp, start held and pulsed, back-to-back conversions and 300 random inputs from a fixed seed. In every clock it also checks the switches: clr, azs and azg high and integ low while idle and in the done clock, and clr alone falling at the edge that begins auto-zero. A reset test drives every input unknown during reset and checks every output bit a quarter clock either side of each rising edge afterwards.
 
 The same RTL goes through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py) at 2 MHz, with both Liberty corners in every repair, and is timed after routing with one corner loaded at a time and a 5% derate. The detector is sampled by zff alone, and the six steering flip-flops run on clk_steer, which the top level takes from the state machine's delay line of 18 of the kit's delay cells (clk_line in, clk_late out). The constraints give the paths from clk into the steering flip-flops the line's shortest delay of 4 ns, and hold the line between 4 and 14 ns (4.2 to 11.3 ns measured at the fast and slow Liberty corners).
 

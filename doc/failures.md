@@ -74,6 +74,19 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **The retry script lost the state machine in CI.** The first version wrote the project's absolute path into d_cosim's sim_args. ngspice lower-cases that argument, so in CI's clone under a mixed-case temporary folder Icarus found no file, the converter never converted, and every ratio run failed its measurements. The project folder used while designing is all lower case, so no run there showed it. The script now links the project into each run folder under a lower-case name and gives d_cosim that relative path, and an 'Unable to open' line fails the run.
 
+**vcm rang after a power-up.** The start-up rows were first judged on the bias alone, with unit mirrors and 20 pF on vcm (5.1, 6.0 and 4.3 us at typical, slow and fast), which never met the converter's idle configuration or its CMFB. The startup bench now runs the whole converter with the leaves extracted, clocked, with reset released at the end of the 10 us supply ramp. On the earlier state machine it read 45.2 us at typical and 32.5 us at fast, and at slow vcm was still outside its 1% band 53 us after the ramp, which reads as the whole 60 us window (`signoff sim signoff/tidslope.toml startup --corner typ,slow,fast` on commit 15d024d). Idle was then the auto-zero configuration held, which ties the summing nodes to vcm and so hangs the 80 pF of Cint between vcm and the outputs. The CMFB does not run during reset, and at slow the output common mode sat near 0.29 V when reset let go. Every step that the CMFB then gave the outputs pushed vcm the same way through Cint, and vcm is the CMFB's own reference, so the two rang together with a period of about 25 us (vcm 0.24 V at 10.5 us, 0.67 V at 20 us, 0.51 V at 35 us, in a run of the same deck at slow that saved the integrator's nodes). The attempts, each run on the startup deck at slow in ngspice with the state machine so changed unless named otherwise:
+
+| Attempt | Change | Start-up at slow | Auto-zero residual |
+|---|---|---|---|
+| 1 | Cint cleared for the first 16 or 24 of the 33 clocks after reset, idle as before | 22.0 and 20.3 us | not run |
+| 2 | Idle holds Cint cleared, so the summing nodes meet vcm only in auto-zero | 6.88 us (7.25 and 7.32 us at typical and fast) | 58.25 uV worst of 40 (sample 6) |
+| 3 | Cint cleared for 16 clocks after reset, then idle with the summing nodes on vcm through the input resistors alone | 8.46 us | 51.45 uV in sample 6 |
+| 4 | As 3, with the summing nodes tied to vcm for the first two idle clocks (kept) | 10.40 us | 43.27 uV in sample 6 |
+
+In attempt 1 the tie at the end of the clear clocks stepped vcm by the CMFB's own offset at slow (the outputs settle 7.7 mV below vcm there), and that step rang the same way. Attempt 2 met the start-up rows (`signoff sim` on commit 32ce33b), but `signoff sim signoff/tidslope.toml ratio --corner typ` on the same commit read the residual 58.25 uV in sample 6 against the project's 50 uV. Until then the first conversion of that sample had started from the held auto-zero configuration, while vcm was still 14 mV from its final value, and it now auto-zeroed from Cint cleared like a back-to-back conversion. In the clear configuration the summing nodes take the outputs' levels, which at sample 6 are the OTA's 6 mV offset apart, and the auto-zero that starts from that step leaves more behind. The back-to-back conversion of sample 6 read the same in both designs (f2_sum -4.30 and -3.97 uV). In attempt 3 the summing nodes relax from that step through the 400 kOhm resistors, about 17 us with Cint and the auto-zero capacitor, so some 60% of it was left when the first start came 8.5 us later. Tying them to vcm for the first two idle clocks takes the step out. The summing nodes then rest on the resistors, where Cint loads vcm only through 200 kOhm, so vcm and the CMFB no longer ring. Samples 18, 13 and 16 of the ratio bench read 41.1, 42.4 and 41.2 uV under attempt 4, against 46.7, 45.5 and 39.3 uV under attempt 2 (each sample's deck from that run, with the state machine changed). The startup bench reads 9.07, 10.40 and 7.57 us at typical, slow and fast, each set by vcm (`signoff sim signoff/tidslope.toml startup --corner typ,slow,fast`), and the drift bench at slow reads 0 LSB where it read 1.
+
+The bench reads each bias line through a copy of its diode. The p-channel copies' sources move with vdd at every clock edge, which gave a displacement current of 1.4% for a fraction of a nanosecond at typical, so each reading passes a 50 ns low-pass.
+
 ## Layout
 
 **Output coupling in the capacitor array.** The first drawn array ran the outp and outn bottom-plate lanes side by side and coupled them by 120 fF, which took the differential loop margin at typical from 102.9 to 98.7 degrees. The lanes now run under their own side's summing lane, and the two outputs couple by 42 fF (99.6 degrees with the array extracted, the rest of the loss being the plates' 334 fF to ground).
@@ -168,8 +181,6 @@ The shorter clear alone read 0.91% worst of samples 1 to 10. Each change helped 
 | 3 | neither CMFB phase in the last auto-zero clock (kept) | 16.1 | 3.8 | 2.3 | 15.7 | 4.0 | 19.5 |
 
 The extra clock of attempt 1 does not move the gate opening away from a CMFB phase, and with FINE_MAX at 35 the fine range no longer covers the rows' delay bounds at the 4 MHz clock (35.3 clocks with td_c of 20 ns, td_f of 60 ns and a ratio 1.5% low), which the design review sized it for. Attempt 2 changed only the back-to-back conversion, because the share in the last auto-zero clock still kicked the common mode.
-
-**vcm at the first conversion after power-up.** With every node starting from zero, the idle auto-zero configuration loads vcm with the 80 pF of the summing nodes while the CMFB starts. In the ratio bench vcm peaks at 733 mV at 12 us and is still 580 mV at 20 us, when the first conversion starts, so that conversion auto-zeroes with vcm about 20 mV low. With the phase change above this does not reach the residual row, but the 32 idle clocks do not settle vcm.
 
 **Canceller drift under mismatch.** The summing-node common-mode drift read 1.4 mV without mismatch but 7.99 mV worst of 10 samples, against 3 mV. The drift is the canceller amplifier's error times 1.5 (drv against x) across the 400 kOhm pair. Three attempts on a larger or longer amplifier, on the same 10 samples at typical:
 
