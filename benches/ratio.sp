@@ -6,7 +6,7 @@ tidslope ratio: coarse and fine ramp slopes of the converter in both polarities
 .param x=0.45
 .param tper={1/fclk}
 .param trst={4*tper}
-* reset, one clear clock and the state machine's 32 idle clocks, and a margin of two
+* reset, the state machine's 16 clear and 17 idle clocks, and a margin of two
 .param tstart={(floor(trst/tper)+36)*tper}
 .param tchange={tstart+40*tper}
 * The run stops in the second conversion's done clock. tstop only bounds a run whose
