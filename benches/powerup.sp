@@ -50,7 +50,7 @@ ccode0 code0 0 5f
 * source side of the supply resistor, so the supply's dips at the clock edges don't reach
 * the ammeters through the drain capacitance. Each reading then passes a 50 ns low-pass
 * (1 V per uA), because the p-channel copies' sources move with vdd at every clock edge and
-* carry a displacement current of about 1.5% for a fraction of a nanosecond.
+* carry a displacement current of about 1.4% for a fraction of a nanosecond.
 vmn1 vsupply dn1 0
 xcn1 dn1 xdut.nb1 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vmn2 vsupply dn2 0
