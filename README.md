@@ -14,7 +14,7 @@ tidslope is a 10-bit differential triple-slope integrating ADC for the sensor in
 
 ## Results
 
-Every analog leaf is drawn: the integrator's (ota, cmfb, intcap with the integrating capacitors and their switches, inres), the detector (zcd), the bias, the reference divider (refdiv) and the canceller (cmcancel). They are simulated from their extracted layouts wherever a bench uses them, with the fingers of each transistor merged into one device (`make merged`, `layout/fingers.py`). The kit's buffer and inverter cells that drive the switches come from the kit's SPICE netlists, so signoff labels the main configuration's figures "on the schematic". The figures below come from the `make signoff` run of commit 3fdd89f (`signoff run` of every configuration, fixed seeds, 8 cores), which ended in SIGNOFF PASS for every configuration. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast is ff, 1.32 V, 70 C with bcs passives. The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets. The datasheet gives the same figures for a user of the IP.
+Every analog leaf is drawn: the integrator's (ota, cmfb, intcap with the integrating capacitors and their switches, inres), the detector (zcd), the bias, the reference divider (refdiv) and the canceller (cmcancel). They are simulated from their extracted layouts wherever a bench uses them, with the fingers of each transistor merged into one device (`make merged`, `layout/fingers.py`). The kit's buffer and inverter cells that drive the switches come from the kit's SPICE netlists, so signoff labels the main configuration's figures "on the schematic". The figures below come from the CI run of commit 11d2ee6 (`.ci/run` on a clean clone with an empty HOME, 8 cores, which runs `signoff run` on every configuration with fixed seeds), which ended in SIGNOFF PASS for every configuration. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with wcs passives; fast is ff, 1.32 V, 70 C with bcs passives. The binding limits are the specification's, and rows marked as the project's own hold the plan's budgets. The datasheet gives the same figures for a user of the IP.
 
 | Figure | Bench | Source | typ | slow | fast | Limit |
 |---|---|---|---|---|---|---|
@@ -23,10 +23,10 @@ Every analog leaf is drawn: the integrator's (ota, cmfb, intcap with the integra
 | Same at a 4 MHz clock (stretch) | convert | extracted core | 0.33 LSB |  |  | 4 LSB |
 | Longest conversion | convert | extracted core | 70 clocks | 88 clocks | 81 clocks | 104 clocks |
 | Supply current of the analog part, clock running | convert | extracted core | 83.0 uA | 58.9 uA | 120.3 uA | 170 uA at typ |
-| Supply current of the state machine at 2 MHz | flow | routed netlist, typical Liberty (1.2 V, 25 C) | 9.0 uA (10.8 uW) |  |  | not in the row above |
-| Fine-to-coarse ratio error, no mismatch | ratio | extracted core | 0.23% | 0.05% | 0.36% | 1.5% |
+| Supply current of the state machine at 2 MHz | flow | routed netlist, typical Liberty (1.2 V, 25 C) | 9.2 uA (11.0 uW) |  |  | not in the row above |
+| Fine-to-coarse ratio error, no mismatch | ratio | extracted core | 0.19% | 0.07% | 0.30% | 1.5% |
 | Fine-to-coarse ratio error, worst of 40 mismatch samples | ratio | extracted core | 0.72% (sample 12) |  |  | 1.5% |
-| Auto-zero residual, worst of 40 samples | ratio | extracted core | 45.6 uV (sample 6) |  |  | 50 uV (project row) |
+| Auto-zero residual, worst of 40 samples | ratio | extracted core | 43.6 uV (sample 10) |  |  | 50 uV (project row) |
 | Model INL over a full-scale ramp | model | model, block runs on the extracted core |  | 0.16 LSB | 0.16 LSB | 1.5 LSB at slow and fast |
 | Model DNL, most negative | model | model, block runs on the extracted core |  | -0.13 LSB | -0.13 LSB | -0.9 LSB at slow and fast |
 | Model against transistor codes, +1.5 mV, -0.5 V, +0.5 V | agree | model and extracted core | 1 LSB | 1 LSB | 1 LSB | 1 LSB |
@@ -35,8 +35,8 @@ Every analog leaf is drawn: the integrator's (ota, cmfb, intcap with the integra
 | CMFB loop phase margin | loop | extracted leaves | 91.0 deg | 89.7 deg | 90.3 deg | 45 deg |
 | Detector noise at 70 C (.noise estimate) | noise | extracted zcd | 36.8 uV | 76.0 uV | 52.7 uV | 150 uV (100 uV stretch) |
 | Detector delay, coarse and fine slope | detector | extracted zcd | 15.9, 34.6 ns | 19.5, 43.1 ns | 13.6, 41.1 ns | 20, 48 ns (project rows) |
-| Bias settling after a 10 us supply ramp | startup | extracted bias | 5.1 us | 6.0 us | 4.3 us | 20 us |
-| Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | 0 LSB | 1 LSB | 0 LSB | 1 LSB (project row) |
+| Bias lines and vcm settling to 1% after a 10 us supply ramp, clock running, reset released at the end of the ramp | startup | extracted core | 9.1 us | 10.4 us | 7.6 us | 20 us |
+| Conversion from drifted auto-zero gates and CMFB node, code difference | drift | extracted core | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project row) |
 | Canceller loop phase margin | cmloop | extracted canceller | 54.5 deg | 61.2 deg | 48.4 deg | 45 deg (project row) |
 | Summing-node common-mode drift, input common mode vcm +- 0.1 V | cmloop | extracted canceller | 0.52 mV | 0.80 mV | 0.79 mV | 3 mV (project row) |
 | Same, worst of 10 mismatch samples | cmloop | extracted canceller | 1.24 mV (sample 2) |  |  | 3 mV (project row) |
@@ -45,7 +45,7 @@ Every analog leaf is drawn: the integrator's (ota, cmfb, intcap with the integra
 | Divider ratio error alone, worst of 40 samples | divider | extracted divider and bias | 0.76% (sample 33) |  |  | 0.9% (project row) |
 | Failures of the logic testbench | logic | RTL and model | 0 of 341 cases |  |  | 0 |
 | Outputs unknown after reset | logic | RTL | 0 |  |  | 0 |
-| Setup and hold slack after routing, slow and fast Liberty, 5% derate | flow | routed state machine | 1.44, 0.14 ns |  |  | 0 ns or more |
+| Setup and hold slack after routing, slow and fast Liberty, 5% derate | flow | routed state machine | 1.51, 0.14 ns |  |  | 0 ns or more |
 | Routing and design-rule violations, steering ports not driven by a flip-flop, and flip-flops other than zff that sample the detector | flow | routed state machine | 0 |  |  | 0 |
 
 The supply-current row of the specification reads i(vsup), which leaves out the state machine, because it runs in d_cosim and draws nothing there. The flow gives the logic's figure from a gate-level run of the routed netlist over ten conversions of +0.5 V at 2 MHz (zero delay, so glitch power is not counted), and the two add to about 92 uA at typical. The steering clock's delay line toggles at 2 MHz and is about a sixth of the logic's figure.
@@ -69,7 +69,7 @@ All five planted faults are caught: the start-up leg of the bias opened fails bi
 | refdiv | 102.9 x 263.7 um | 27,125 um2 |
 | cmcancel | 108.1 x 243.4 um | 26,318 um2 |
 
-Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS (configurations `integrator`, `detector`, `bias`, `refdiv` and `cmcancel`, each SIGNOFF PASS in the run named above, with one row on the leaf alone in each). The integrator's leaves, side by side (intcap, ota, cmfb, inres):
+Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS (configurations `integrator`, `detector`, `bias`, `refdiv` and `cmcancel`, each SIGNOFF PASS in the run named above, with one row on the leaf alone in each). The bias configuration's row is the start-up of the bias alone, loaded by unit mirrors and 20 pF on vcm, which settles in 5.1, 6.0 and 4.3 us at typical, slow and fast. The integrator's leaves, side by side (intcap, ota, cmfb, inres):
 
 ![integrator leaves](doc/layout_integrator.png)
 
@@ -91,9 +91,9 @@ The canceller: the sense, feedback and matched-pair resistor arrays above, the a
 
 ### Open items
 
-Everything that is not met is listed in `signoff/pending`, which CI prints, and the list is empty. The project's two rows that stayed open longest are met: the auto-zero residual, once neither CMFB phase runs in the last auto-zero clock (design failure notes, CMFB phase at the gate opening), and the canceller's drift under mismatch, with the canceller storing its amplifier's offset and a tail for each input pair. The drifted-start row at slow reads exactly its limit of 1 LSB, so it has no margin there.
+Everything that is not met is listed in `signoff/pending`, which CI prints. It holds one row, the CI time. The project's two rows that stayed open longest are met: the auto-zero residual, once neither CMFB phase runs in the last auto-zero clock (design failure notes, CMFB phase at the gate opening), and the canceller's drift under mismatch, with the canceller storing its amplifier's offset and a tail for each input pair.
 
-The `make signoff` run named above took 37 minutes on 8 cores, with the block configurations beside the main one. The main configuration's spec check took 2030 s, most of it in three benches: ratio (43 converter runs, 155 CPU minutes, 28 minutes from first to last), convert (4 runs, 24 CPU minutes) and agree (3 runs with the model's block runs, 18 CPU minutes). The converter benches start with the supply up where they can, stop in the last done clock, use KLU, and simulate the extracted leaves with their fingers merged (design failure notes, Benches and Layout). The CI run of commit ea22df7, which changes only the README and the datasheet against that commit (`.ci/run` on a clean clone with an empty HOME, 8 cores), took 2358 s (39 min) and ended in SIGNOFF PASS for every configuration, with 30 of 30 spec items and 3 of 3 faults in the main one. Its three slowest benches were ratio (43 runs, 163 CPU minutes, 29 minutes from first to last), agree (3 runs, 21 CPU minutes) and convert (4 runs, 19 CPU minutes). In both runs signoff notes that the leakage bench's operating point converged only through ngspice's fallback; the bench measures over the last 5 us of a 20 us transient, and that note was not looked into further.
+The CI run named above took 2182 s (36 min) on 8 cores, with the block configurations beside the main one, against the specification's aim of 30 minutes. The main configuration's spec check took 1989 s and its faults 134 s. Most of that is the ratio bench (43 converter runs, about 138 CPU minutes of ngspice transient, 27.7 minutes from first to last). The convert bench (4 runs, about 25 CPU minutes) and the agree bench (3 runs with the model's block runs) each span about 10 minutes, and each of the start-up bench's three whole-converter runs takes about 2.4 minutes. The converter benches start with the supply up where they can, stop in the last done clock, use KLU, and simulate the extracted leaves with their fingers merged (design failure notes, Benches and Layout). signoff notes that the leakage bench's operating point converged only through ngspice's fallback. The bench measures over the last 5 us of a 20 us transient, and that note was not looked into further.
 
 ## Pins
 

@@ -60,7 +60,7 @@ After a reset the state machine holds Cint cleared for 16 clocks and idles 17 mo
 
 ## Electrical characteristics
 
-Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with worst-case passives; fast is ff, 1.32 V, 70 C with best-case passives. "Extracted" means that every analog leaf (ota, cmfb, intcap, inres, zcd, bias, refdiv, cmcancel) was simulated from its extracted layout. Figures come from the `make signoff` run of commit 3fdd89f (`signoff run` of every configuration).
+Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with worst-case passives; fast is ff, 1.32 V, 70 C with best-case passives. "Extracted" means that every analog leaf (ota, cmfb, intcap, inres, zcd, bias, refdiv, cmcancel) was simulated from its extracted layout. Figures come from the CI run of commit 11d2ee6 (`.ci/run` on a clean clone, which runs `signoff run` on every configuration).
 
 | Parameter | Condition | typ | slow | fast | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -70,16 +70,16 @@ Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with worst-case passives; fa
 | Distance of the codes for -0.5, 0, +0.5 V from their best-fit line | | 0.33 LSB | 0 LSB | 0.33 LSB | 4 LSB | extracted |
 | Longest conversion | | 70 clocks | 88 clocks | 81 clocks | 104 clocks | extracted |
 | Supply current of the analog part, clock running | | 83.0 uA | 58.9 uA | 120.3 uA | 170 uA at typ | extracted |
-| Supply current of the state machine | 2 MHz, typical Liberty | 9.0 uA | | | | routed netlist |
-| Fine-to-coarse ratio error | no mismatch | 0.23% | 0.05% | 0.36% | 1.5% | extracted |
+| Supply current of the state machine | 2 MHz, typical Liberty | 9.2 uA | | | | routed netlist |
+| Fine-to-coarse ratio error | no mismatch | 0.19% | 0.07% | 0.30% | 1.5% | extracted |
 | Fine-to-coarse ratio error | worst of 40 mismatch samples | 0.72% | | | 1.5% | extracted |
-| Auto-zero residual at the summing nodes | worst of 40 mismatch samples | 45.6 uV | | | 50 uV | extracted |
+| Auto-zero residual at the summing nodes | worst of 40 mismatch samples | 43.6 uV | | | 50 uV | extracted |
 | OTA gain in the integrator loop | | 80.5 dB | 81.7 dB | 67.1 dB | 62 dB | extracted |
 | Loop phase margin | | 99.8 deg | 98.5 deg | 100.6 deg | 55 deg | extracted |
 | CMFB phase margin | | 91.0 deg | 89.7 deg | 90.3 deg | 45 deg | extracted |
 | Detector noise, input-referred, at 70 C | .noise estimate over its bandwidth | 36.8 uV | 76.0 uV | 52.7 uV | 150 uV | extracted |
 | Detector delay, coarse and fine slope | | 15.9, 34.6 ns | 19.5, 43.1 ns | 13.6, 41.1 ns | 20, 48 ns | extracted |
-| Bias settling after a 10 us supply ramp | to 1% | 5.1 us | 6.0 us | 4.3 us | 20 us | extracted |
+| Settling of the bias lines and vcm after a 10 us supply ramp | to 1%, clock running, reset released at the end of the ramp | 9.1 us | 10.4 us | 7.6 us | 20 us | extracted |
 | Summing-node common-mode drift | input common mode vcm +- 0.1 V | 0.52 mV | 0.80 mV | 0.79 mV | 3 mV | extracted |
 | Same | worst of 10 mismatch samples | 1.24 mV | | | 3 mV | extracted |
 | Leakage into each summing node | 70 C at fast, corner's temperature elsewhere | 1.1 pA | 6.1 pA | 14.0 pA | 30 pA | extracted |
@@ -93,7 +93,7 @@ The detector noise is an estimate: ngspice has no periodic noise analysis, so th
 
 The real-number model in model/ runs the state machine unchanged around the integrator, the two reference currents with their measured ratio in each polarity, the OTA's finite gain, the summing-node leakage and the detector's delays and offset. Its parameters come from block runs at the same corner through the transistor netlists (benches/model.py). A full-scale ramp through the model gives the code error below.
 
-Each corner's ramp converts 17,040 inputs, eight a LSB, from 4% below to 4% above full scale, so every code from -1024 to 1023 is met. INL is taken against the least-squares line through the code transition levels, and DNL is each code's width over the mean width. The figures below come from `signoff sim signoff/tidslope.toml model --corner C` runs of the design at commit 65b7f2f (typ and slow in one run, fast in another), before the bias and the divider were drawn, and the plot is of the same runs. They were not run again on the present netlists, where the `make signoff` run of commit 3fdd89f reads 0.16 LSB of INL and -0.13 LSB of DNL at slow and fast. DNL reads in steps of 1/8 LSB, the ramp's step. The plot is drawn by doc/plots.py (`make plots`).
+Each corner's ramp converts 17,040 inputs, eight a LSB, from 4% below to 4% above full scale, so every code from -1024 to 1023 is met. INL is taken against the least-squares line through the code transition levels, and DNL is each code's width over the mean width. The figures below come from `signoff sim signoff/tidslope.toml model --corner C` runs of the design at commit 65b7f2f (typ and slow in one run, fast in another), before the bias and the divider were drawn, and the plot is of the same runs. They were not run again on the present netlists, where the CI run of commit 11d2ee6 reads 0.16 LSB of INL and -0.13 LSB of DNL at slow and fast. DNL reads in steps of 1/8 LSB, the ramp's step. The plot is drawn by doc/plots.py (`make plots`).
 
 | Figure | typ | slow | fast | Limit |
 |---|---|---|---|---|
@@ -157,15 +157,15 @@ The same RTL goes through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py) a
 |---|---|---|
 | Testbench failures | 0 of 341 cases | 0 |
 | Outputs unknown after reset | 0 | 0 |
-| Setup slack, worst of slow and fast Liberty | 1.44 ns | 0 ns or more |
+| Setup slack, worst of slow and fast Liberty | 1.51 ns | 0 ns or more |
 | Hold slack, worst of slow and fast Liberty | 0.14 ns | 0 ns or more |
 | Routing, antenna, slew, capacitance and fanout violations, steering ports not driven by a flip-flop, and flip-flops other than zff that sample the detector | 0 | 0 |
-| Standard cells | 361 | |
-| Power and supply current at 2 MHz, typical Liberty, ten conversions of +0.5 V | 10.8 uW, 9.0 uA | |
+| Standard cells | 356 | |
+| Power and supply current at 2 MHz, typical Liberty, ten conversions of +0.5 V | 11.0 uW, 9.2 uA | |
 | Core area | 14,005 um2 in a 160 x 160 um die | |
 
-These figures come from the `make signoff` run of commit 3fdd89f. Both planted faults of the logic side are caught there (the faults check). In runs made while building, the fine ramp stopped on the wrong detector level gave 172 failures of the testbench, and the fine tap of the divider moved one ladder node gave a DNL of -1 LSB at slow and fast.
+These figures come from the CI run of commit 11d2ee6. Both planted faults of the logic side are caught there (the faults check). In runs made while building, the fine ramp stopped on the wrong detector level gave 172 failures of the testbench, and the fine tap of the divider moved one ladder node gave a DNL of -1 LSB at slow and fast.
 
 ## Open items
 
-Everything not met is listed in `signoff/pending`, which CI prints, and the list is empty. The drifted-start conversion at slow reads 1 LSB against its project limit of 1 LSB, so that row has no margin.
+Everything not met is listed in `signoff/pending`, which CI prints. It holds one row, the CI time.

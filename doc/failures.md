@@ -81,9 +81,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 | 1 | Cint cleared for the first 16 or 24 of the 33 clocks after reset, idle as before | 22.0 and 20.3 us | not run |
 | 2 | Idle holds Cint cleared, so the summing nodes meet vcm only in auto-zero | 6.88 us (7.25 and 7.32 us at typical and fast) | 58.25 uV worst of 40 (sample 6) |
 | 3 | Cint cleared for 16 clocks after reset, then idle with the summing nodes on vcm through the input resistors alone | 8.46 us | 51.45 uV in sample 6 |
-| 4 | As 3, with the summing nodes tied to vcm for the first two idle clocks (kept) | 10.40 us | 43.27 uV in sample 6 |
+| 4 | As 3, with the summing nodes tied to vcm for the first two idle clocks (kept) | 10.40 us | 43.27 uV in sample 6, 43.56 uV worst of 40 (sample 10) |
 
-In attempt 1 the tie at the end of the clear clocks stepped vcm by the CMFB's own offset at slow (the outputs settle 7.7 mV below vcm there), and that step rang the same way. Attempt 2 met the start-up rows (`signoff sim` on commit 32ce33b), but `signoff sim signoff/tidslope.toml ratio --corner typ` on the same commit read the residual 58.25 uV in sample 6 against the project's 50 uV. Until then the first conversion of that sample had started from the held auto-zero configuration, while vcm was still 14 mV from its final value, and it now auto-zeroed from Cint cleared like a back-to-back conversion. In the clear configuration the summing nodes take the outputs' levels, which at sample 6 are the OTA's 6 mV offset apart, and the auto-zero that starts from that step leaves more behind. The back-to-back conversion of sample 6 read the same in both designs (f2_sum -4.30 and -3.97 uV). In attempt 3 the summing nodes relax from that step through the 400 kOhm resistors, about 17 us with Cint and the auto-zero capacitor, so some 60% of it was left when the first start came 8.5 us later. Tying them to vcm for the first two idle clocks takes the step out. The summing nodes then rest on the resistors, where Cint loads vcm only through 200 kOhm, so vcm and the CMFB no longer ring. Samples 18, 13 and 16 of the ratio bench read 41.1, 42.4 and 41.2 uV under attempt 4, against 46.7, 45.5 and 39.3 uV under attempt 2 (each sample's deck from that run, with the state machine changed). The startup bench reads 9.07, 10.40 and 7.57 us at typical, slow and fast, each set by vcm (`signoff sim signoff/tidslope.toml startup --corner typ,slow,fast`), and the drift bench at slow reads 0 LSB where it read 1.
+In attempt 1 the tie at the end of the clear clocks stepped vcm by the CMFB's own offset at slow (the outputs settle 7.7 mV below vcm there), and that step rang the same way. Attempt 2 met the start-up rows (`signoff sim` on commit 32ce33b), but `signoff sim signoff/tidslope.toml ratio --corner typ` on the same commit read the residual 58.25 uV in sample 6 against the project's 50 uV. Until then the first conversion of that sample had started from the held auto-zero configuration, while vcm was still 14 mV from its final value, and it now auto-zeroed from Cint cleared like a back-to-back conversion. In the clear configuration the summing nodes take the outputs' levels, which at sample 6 are the OTA's 6 mV offset apart, and the auto-zero that starts from that step leaves more behind. The back-to-back conversion of sample 6 read the same in both designs (f2_sum -4.30 and -3.97 uV). In attempt 3 the summing nodes relax from that step through the 400 kOhm resistors, about 17 us with Cint and the auto-zero capacitor, so some 60% of it was left when the first start came 8.5 us later. Tying them to vcm for the first two idle clocks takes the step out. The summing nodes then rest on the resistors, where Cint loads vcm only through 200 kOhm, so vcm and the CMFB no longer ring. Samples 18, 13 and 16 of the ratio bench read 41.1, 42.4 and 41.2 uV under attempt 4, against 46.7, 45.5 and 39.3 uV under attempt 2 (each sample's deck from that run, with the state machine changed). The startup bench reads 9.07, 10.40 and 7.57 us at typical, slow and fast, each set by vcm (`signoff sim signoff/tidslope.toml startup --corner typ,slow,fast`), and the drift bench at slow reads 0 LSB where it read 1. The CI run of commit 11d2ee6 reads the same start-up figures and 43.56 uV worst of 40 (sample 10).
 
 The bench reads each bias line through a copy of its diode. The p-channel copies' sources move with vdd at every clock edge, which gave a displacement current of 1.4% for a fraction of a nanosecond at typical, so each reading passes a 50 ns low-pass.
 
