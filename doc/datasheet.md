@@ -149,7 +149,7 @@ Each drawn leaf passes the kit's DRC deck with no error and matches its schemati
 
 ## State machine
 
-The state machine (rtl/tidslope_ctrl.sv) is checked in Icarus around the model by a self-checking testbench (tb/tidslope_ctrl_tb.sv). The testbench computes each expected code, done pulse, ovr flag and conversion length from the converter's equations and compares them with the state machine's outputs. Its 341 cases are zero from both sides, both ends of the range, over-range of each sign, resets in Integrate and in each ramp, start held and pulsed, back-to-back conversions and 300 random inputs from a fixed seed. In every clock it also checks the switches: clr, azs and azg high and integ low while idle and in the done clock, and clr alone falling at the edge that begins auto-zero. A reset test drives every input unknown during reset and checks every output bit a quarter clock either side of each rising edge afterwards.
+The state machine (rtl/tidslope_ctrl.sv) is checked in Icarus around the model by a self-checking testbench (tb/tidslope_ctrl_tb.sv). The testbench computes each expected code, done pulse, ovr flag and conversion length from the converter's equations and compares them with the state machine's outputs. Its 341 cases are zero from both sides, both ends of the range, over-range of each sign, resets in Integrate and in each ramp, start held and pulsed, back-to-back conversions and 300 random inputs from a fixed seed. In every clock it also checks the switches: Cint cleared (clr, azs and azg high) in the done clock and in the 16 clear clocks after a reset, the summing nodes tied to vcm (azs and azg high) in the first two idle clocks and from the edge that begins auto-zero, and azg alone high in the rest of idle. A reset test drives every input unknown during reset and checks every output bit a quarter clock either side of each rising edge afterwards.
 
 The same RTL goes through the stock OpenROAD flow for ihp-sg13g2 (flow/run.py) at 2 MHz, with both Liberty corners in every repair, and is timed after routing with one corner loaded at a time and a 5% derate. The detector is sampled by zff alone, and the six steering flip-flops run on clk_steer, which the top level takes from the state machine's delay line of 18 of the kit's delay cells (clk_line in, clk_late out). The constraints give the paths from clk into the steering flip-flops the line's shortest delay of 4 ns, and hold the line between 4 and 14 ns (4.2 to 11.3 ns measured at the fast and slow Liberty corners).
 

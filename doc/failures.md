@@ -74,7 +74,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **The retry script lost the state machine in CI.** The first version wrote the project's absolute path into d_cosim's sim_args. ngspice lower-cases that argument, so in CI's clone under a mixed-case temporary folder Icarus found no file, the converter never converted, and every ratio run failed its measurements. The project folder used while designing is all lower case, so no run there showed it. The script now links the project into each run folder under a lower-case name and gives d_cosim that relative path, and an 'Unable to open' line fails the run.
 
-**vcm rang after a power-up.** The start-up rows were first judged on the bias alone, with unit mirrors and 20 pF on vcm (5.1, 6.0 and 4.3 us at typical, slow and fast), which never met the converter's idle configuration or its CMFB. The startup bench now runs the whole converter with the leaves extracted, clocked, with reset released at the end of the 10 us supply ramp. On the earlier state machine it read 45.2 us at typical and 32.5 us at fast, and at slow vcm was still outside its 1% band 53 us after the ramp, which reads as the whole 60 us window (`signoff sim signoff/tidslope.toml startup --corner typ,slow,fast` on commit 15d024d). Idle was then the auto-zero configuration held, which ties the summing nodes to vcm and so hangs the 80 pF of Cint between vcm and the outputs. The CMFB does not run during reset, and at slow the output common mode sat near 0.29 V when reset let go. Every step that the CMFB then gave the outputs pushed vcm the same way through Cint, and vcm is the CMFB's own reference, so the two rang together with a period of about 25 us (vcm 0.24 V at 10.5 us, 0.67 V at 20 us, 0.51 V at 35 us, in a run of the same deck at slow that saved the integrator's nodes). The attempts, each run on the startup deck at slow in ngspice with the state machine so changed unless named otherwise:
+**vcm rang after a power-up.** The start-up rows were first judged on the bias alone, with unit mirrors and 20 pF on vcm (5.1, 6.0 and 4.3 us at typical, slow and fast), which never met the converter's idle configuration or its CMFB. The startup bench now runs the whole converter with the leaves extracted, clocked, with reset released at the end of the 10 us supply ramp. On the earlier state machine it read 45.2 us at typical and 32.5 us at fast, and at slow vcm was still outside its 1% band 53 us after the ramp, which reads as the whole 60 us window (`signoff sim signoff/tidslope.toml startup --corner typ,slow,fast` on commit 15d024d). Idle was then the auto-zero configuration held, which ties the summing nodes to vcm and so hangs the 80 pF of Cint between vcm and the outputs. The CMFB does not run during reset, and at slow the output common mode sat near 0.29 V when reset let go. Every step that the CMFB then gave the outputs pushed vcm the same way through Cint, and vcm is the CMFB's own reference, so the two rang together with a period of about 25 us (vcm 0.24 V at 10.5 us, 0.67 V at 20 us, 0.51 V at 35 us, in a run of the same deck at slow that saved the integrator's nodes). The attempts are below. Start-up figures come from the startup deck at slow and residuals from the ratio bench's decks of the named samples, each run in ngspice with the state machine so changed unless a run is named.
 
 | Attempt | Change | Start-up at slow | Auto-zero residual |
 |---|---|---|---|
